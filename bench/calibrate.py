@@ -1,0 +1,177 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from krel import measure, ngspice, spicedata  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 40e-9
+RELEASE = 210e-9          # rst_n rises between two clock edges
+LOCK_LIMIT_CYCLES = 64
+REFERENCE_OHMS = 100      # largest vrefp/vrefn source impedance that the datasheet allows
+MIDDLE_CODE = 32
+
+# COMMON PARTS
+INCLUDES = """.include "{header}"
+.include "{netlist}"
+.include "{root}/circuit/filter.spice"
+.include "{root}/circuit/krel.spice"
+"""
+
+SUPPLIES = """vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+vcm_source vcm_ref 0 0.8
+rcm vcm_ref vcm 1k
+vrefp_source vrefp_ref 0 0.95
+rrefp vrefp_ref vrefp {reference_ohms}
+vrefn_source vrefn_ref 0 0.65
+rrefn vrefn_ref vrefn {reference_ohms}
+ibias_source vdd ibias 10u
+cload_p outp 0 1p
+cload_n outn 0 1p
+"""
+
+TRANSIENT = """calibrate_transient
+{includes}.include "{root}/bench/krel_cosim.spice"
+{supplies}
+* INPUT AT REST
+vin_p in_p_source 0 0.8
+rin_p in_p_source inp 50
+vin_n in_n_source 0 0.8
+rin_n in_n_source inn 50
+
+* CLOCK, RESET AND REQUEST
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release} 0 {release_end} {vdd})
+rrst rst_source rst_n 50
+vreq cal_req 0 0
+
+xdut inp inn outp outn vcm vrefp vrefn ibias clk rst_n cal_req
++ code0 code1 code2 code3 code4 code5 locked vdd 0 krel_cosim
+
+.control
+save v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 0.1n {stop} 0 0.5n
+wrdata lock.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.endc
+.end
+"""
+
+RESPONSE = """calibrate_response_{name}
+{includes}{supplies}
+* DIFFERENTIAL INPUT
+vin_p in_p_source 0 dc 0.8 ac 0.5
+rin_p in_p_source inp 50
+vin_n in_n_source 0 dc 0.8 ac 0.5 180
+rin_n in_n_source inn 50
+
+* CODE HELD, REPLICA OFF
+{code_sources}
+venable enable 0 0
+vprecharge precharge 0 0
+vintegrate integrate 0 0
+vstrobe strobe 0 0
+
+xdut inp inn outp outn vcm vrefp vrefn ibias code0 code1 code2 code3 code4 code5
++ enable precharge integrate strobe slow vdd 0 krel
+
+.control
+op
+print v(outp) v(outn)
+ac dec 200 10k 1g
+let response = v(outp) - v(outn)
+wrdata response_{name}.txt response
+{noise}
+.endc
+.end
+"""
+
+NOISE = """noise v(outp, outn) vin_p dec 40 10 20meg
+setplot noise1
+wrdata noise_{name}.txt onoise_spectrum
+"""
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"calibrate: {', '.join(missing)} not set")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def common(env):
+    includes = INCLUDES.format(header=env["header"], netlist=env["netlist"], root=ROOT)
+    supplies = SUPPLIES.format(vdd=env["vdd"], reference_ohms=REFERENCE_OHMS)
+    return includes, supplies
+
+
+# POWER-UP CALIBRATION
+def calibrate(env):
+    includes, supplies = common(env)
+    stop = RELEASE + (LOCK_LIMIT_CYCLES + 6) * CLOCK_PERIOD
+    deck = TRANSIENT.format(includes=includes, supplies=supplies, root=ROOT, vdd=env["vdd"],
+                            release=RELEASE, release_end=RELEASE + 1e-9, stop=stop)
+    ngspice.run(deck, env["folder"])
+    time, columns = spicedata.read_wrdata(env["folder"] / "lock.txt", 9)
+    clock, reset_n, locked = columns[0], columns[1], columns[2]
+    cycles = measure.lock_cycles(time, clock, reset_n, locked, env["vdd"])
+    bits = [column[-1] > env["vdd"] / 2 for column in columns[3:]]
+    code = sum(int(bit) << index for index, bit in enumerate(bits))
+    return code, cycles
+
+
+# RESPONSE WITH THE CODE HELD
+def response(env, code, name, with_noise):
+    includes, supplies = common(env)
+    sources = "\n".join(
+        f"vcode{bit} code{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)
+    )
+    deck = RESPONSE.format(name=name, includes=includes, supplies=supplies,
+                           code_sources=sources,
+                           noise=NOISE.format(name=name) if with_noise else "")
+    ngspice.run(deck, env["folder"])
+    frequency, values = spicedata.read_wrdata(env["folder"] / f"response_{name}.txt", 1,
+                                              complex_values=True)
+    result = {"frequency": frequency, "response": values[0]}
+    if with_noise:
+        noise_frequency, noise = spicedata.read_wrdata(env["folder"] / f"noise_{name}.txt", 1)
+        result["noise_uvrms"] = measure.integrated_noise_uv(noise_frequency, noise[0])
+    return result
+
+
+def main():
+    env = environment()
+    code, cycles = calibrate(env)
+    print(f"locked_code = {code}")
+    print(f"lock_cycles = {cycles}")
+
+    held = response(env, code, "locked", with_noise=True)
+    frequency, values = held["frequency"], held["response"]
+    print(f"edge_mhz = {measure.passband_edge(frequency, values) / 1e6:.4f}")
+    print(f"ripple_db = {measure.ripple_db(frequency, values):.4f}")
+    print(f"stop_atten_db = {measure.stopband_attenuation_db(frequency, values):.3f}")
+    print(f"dc_gain_db = {measure.dc_gain_db(frequency, values):.3f}")
+    print(f"noise_uvrms = {held['noise_uvrms']:.2f}")
+
+    middle = response(env, MIDDLE_CODE, "middle", with_noise=False)
+    edge = measure.passband_edge(middle["frequency"], middle["response"])
+    print(f"edge_uncal_mhz = {edge / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,21 @@
+* Load integrator: node V3, the filter output, lossy first order
+
+.subckt integ_load inp inn v1p v1n x2p x2n x4p x4n v3p v3n vcm vtail vcasc vdd vss
+
+* INTO V3
+xin_v3 inp inn v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_vin}
+xv1_v3 v1p v1n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v1}
+xx2_v3 x2p x2n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x2}
+xx4_v3 x4p x4n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x4}
+xv3_v3 v3p v3n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v3}
+
+* CAPACITORS
+* The ADC's 1 pF per side on the output pins is part of C5, so the cmim is smaller.
+xc_v3p v3p vss cap_cmim w={w_cap_v3} l={w_cap_v3}
+xc_v3n v3n vss cap_cmim w={w_cap_v3} l={w_cap_v3}
+
+* WIRE LOADS
+xw_v3p v3p vss cparasitic c=40f
+xw_v3n v3n vss cparasitic c=40f
+
+.ends integ_load

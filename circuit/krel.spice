@@ -1,0 +1,40 @@
+* KREL analog top: filter, DAC, replica, comparator and the standard-cell drivers
+
+* The calibration logic sits outside this cell. Its outputs (code, enable, precharge,
+* integrate, strobe) enter through kit standard cells, and the decision leaves through one.
+
+.subckt krel inp inn outp outn vcm vrefp vrefn ibias code0 code1 code2 code3 code4 code5
++ enable precharge integrate strobe slow vdd vss
+
+* CODE DRIVERS
+xdrv_b0 b0 code0 vdd vss sg13g2_buf_2
+xdrv_b1 b1 code1 vdd vss sg13g2_buf_2
+xdrv_b2 b2 code2 vdd vss sg13g2_buf_2
+xdrv_b3 b3 code3 vdd vss sg13g2_buf_2
+xdrv_b4 b4 code4 vdd vss sg13g2_buf_2
+xdrv_b5 b5 code5 vdd vss sg13g2_buf_2
+
+* REPLICA PHASE DRIVERS
+xdrv_en enable_drv enable vdd vss sg13g2_buf_2
+xdrv_pre precharge_drv precharge vdd vss sg13g2_buf_2
+xdrv_int integrate_drv integrate vdd vss sg13g2_buf_2
+xdrv_str strobe_drv strobe vdd vss sg13g2_buf_2
+xdrv_slow slow decision vdd vss sg13g2_buf_1
+
+* BIAS
+xdac ibias b0 b1 b2 b3 b4 b5 vtail vcasc vdd vss dac
+
+* FILTER
+xfilter inp inn outp outn vcm vtail vcasc vdd vss filter
+
+* CALIBRATION
+xreplica vrefp vrefn vcm vtail vcasc enable_drv precharge_drv integrate_drv rep_p rep_n vdd vss replica
+xcomp rep_n rep_p strobe_drv decision decision_b vdd vss comparator
+
+* WIRE LOADS
+xw_vtail vtail vss cparasitic c=150f
+xw_vcasc vcasc vss cparasitic c=150f
+xw_rep_p rep_p vss cparasitic c=20f
+xw_rep_n rep_n vss cparasitic c=20f
+
+.ends krel

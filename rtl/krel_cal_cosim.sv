@@ -1,0 +1,33 @@
+// One input vector and one output vector, since vlnggen reorders ports.
+module krel_cal_cosim (
+  input  logic [3:0]  digital_in,
+  output logic [10:0] digital_out
+);
+
+  // Vector element 0 of d_cosim is the MSB of each vector.
+  // Inputs are clk, rst_n, cal_req, slow.
+  // Outputs are code[5:0], locked, enable, precharge, integrate, strobe.
+
+  logic [5:0] code;
+  logic       locked;
+  logic       enable;
+  logic       precharge;
+  logic       integrate;
+  logic       strobe;
+
+  krel_cal calibration (
+    .clk       (digital_in[3]),
+    .rst_n     (digital_in[2]),
+    .cal_req   (digital_in[1]),
+    .slow      (digital_in[0]),
+    .code      (code),
+    .locked    (locked),
+    .enable    (enable),
+    .precharge (precharge),
+    .integrate (integrate),
+    .strobe    (strobe)
+  );
+
+  assign digital_out = {code, locked, enable, precharge, integrate, strobe};
+
+endmodule
