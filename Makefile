@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/krel.toml
-COSIM := build/cosim/krel_cal_cosim.so
-RTL := rtl/krel_cal.sv rtl/krel_cal_cosim.sv $(wildcard rtl/sim/*.v rtl/sim/*.sv)
+COSIM_DIR := build/cosim
+COSIM := $(COSIM_DIR)/krel_cal_cosim.so
+COSIM_TOP := krel_cal_cosim
+RTL := rtl/krel_cal.sv rtl/krel_cal_cosim.sv $(wildcard rtl/sim/*.sv)
 
 .PHONY: all sizes cosim sim test pytest signoff clean
 
@@ -17,10 +19,13 @@ circuit/sizes.spice: krel/synthesis.py
 # LOGIC FOR D_COSIM
 cosim: $(COSIM)
 
+# vlnggen names its library after the first source ending in .v and exits 0 on a
+# Verilator error. Our sources end in .sv, so we check for ".so" and rename it.
 $(COSIM): $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) -top krel_cal_cosim > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	test -f $(COSIM)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module $(COSIM_TOP) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $(COSIM_DIR)/.so || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
+	mv $(COSIM_DIR)/.so $(COSIM)
 
 # MAIN JOB AT TYPICAL
 sim: all

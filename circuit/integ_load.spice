@@ -4,7 +4,6 @@
 
 * INTO V3
 xin_v3 inp inn v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_vin}
-xv1_v3 v1p v1n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v1}
 xx2_v3 x2p x2n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x2}
 xx4_v3 x4p x4n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x4}
 xv3_v3 v3p v3n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v3}

@@ -22,7 +22,7 @@ xdrv_str strobe_drv strobe vdd vss sg13g2_buf_2
 xdrv_slow slow decision vdd vss sg13g2_buf_1
 
 * BIAS
-xdac ibias b0 b1 b2 b3 b4 b5 vtail vcasc vdd vss dac
+xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vdd vss dac
 
 * FILTER
 xfilter inp inn outp outn vcm vtail vcasc vdd vss filter

@@ -10,8 +10,6 @@ from krel import measure, spicedata
 TONE = (6.0e-6, 7.5e-6)
 PAIR = (7.5e-6, 8.3e-6)
 SETTLE = 0.5e-6
-AMPLITUDE_TONE = 50e-3
-AMPLITUDE_PAIR = 25e-3
 COLUMNS = ["signal", "output", "clk", "rst_n", "cal_req", "locked", "supply_current",
            "code0", "code1", "code2", "code3", "code4", "code5"]
 
@@ -61,8 +59,7 @@ def figures(data, vdd):
 
     # ALIAS REJECTION
     pair_time, pair_output = window(time, data["output"], PAIR[0], PAIR[1])
-    rejection = measure.alias_rejection_db(pair_time, pair_output, AMPLITUDE_PAIR, AMPLITUDE_PAIR,
-                                           settle=PAIR[0] + 0.4e-6)
+    rejection = measure.alias_rejection_db(pair_time, pair_output, settle=PAIR[0] + 0.4e-6)
 
     # POWER AFTER LOCK
     power = vdd * average(time, data["supply_current"], rises[1], time[-1])

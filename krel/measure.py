@@ -11,9 +11,14 @@ def _as_array(values, name, complex_allowed=False):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
-        array = np.asarray(values, dtype=complex if complex_allowed else float)
+        array = np.asarray(values)
+        complex_given = np.iscomplexobj(array)
+        if not complex_given or complex_allowed:
+            array = array.astype(complex if complex_allowed else float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not numeric") from error
+    if complex_given and not complex_allowed:
+        raise ValueError(f"{name} is complex where a real value is needed")
     if array.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional")
     if array.size == 0:
@@ -36,10 +41,23 @@ def _axis_and_values(axis, values, axis_name, values_name, minimum_points=2,
     return axis, values
 
 
-def _check_band(axis, start, stop, name):
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number") from error
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def _check_band(axis, start, stop, name, stop_slack=1.0):
+    """The data must cover the band. stop_slack is the factor by which the
+    band may end beyond the last point."""
+    start, stop = _number(start, f"{name} start"), _number(stop, f"{name} stop")
     if not start < stop:
         raise ValueError(f"{name} band is empty ({start} to {stop})")
-    if start < axis[0] or stop > axis[-1]:
+    if start < axis[0] * (1 - 1e-9) or stop > axis[-1] * stop_slack * (1 + 1e-9):
         raise ValueError(f"data from {axis[0]:g} to {axis[-1]:g} do not cover "
                          f"the {name} band {start:g} to {stop:g}")
 
@@ -48,7 +66,7 @@ def _check_band(axis, start, stop, name):
 
 def gain_db(response):
     """Gain in dB of a complex or magnitude response."""
-    magnitude = np.abs(np.asarray(response))
+    magnitude = np.abs(_as_array(response, "response", complex_allowed=True))
     if np.any(magnitude <= 0):
         raise ValueError("response has a zero magnitude")
     return 20 * np.log10(magnitude)
@@ -124,12 +142,19 @@ def stopband_attenuation_db(frequency, response, start=40e6, stop=200e6):
 
 def integrated_noise_uv(frequency, density, start=10.0, stop=20e6):
     """RMS noise in uV from an output density in V/sqrt(Hz), integrated
-    from start to stop by the trapezoid rule on the density squared."""
+    from start to stop by the trapezoid rule on the density squared.
+
+    A decade sweep to 20 MHz ends on its last grid point below it (19.95 MHz
+    at 40 points a decade), so the band may end up to one of the record's
+    last steps beyond the data, where the last density is held."""
     frequency, density = _axis_and_values(frequency, density, "frequency",
                                           "density")
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be positive")
     if np.any(density < 0):
         raise ValueError("noise density is negative")
-    _check_band(frequency, start, stop, "noise")
+    _check_band(frequency, start, stop, "noise",
+                stop_slack=frequency[-1] / frequency[-2])
     power = density ** 2
     inside = (frequency > start) & (frequency < stop)
     band_frequency = np.concatenate([[start], frequency[inside], [stop]])
@@ -142,8 +167,10 @@ def integrated_noise_uv(frequency, density, start=10.0, stop=20e6):
 def _whole_periods(time, values, frequency, settle, points_per_period,
                    highest_harmonic):
     time, values = _axis_and_values(time, values, "time", "values")
-    if frequency is None or not frequency > 0:
+    frequency = _number(frequency, "tone frequency")
+    if not frequency > 0:
         raise ValueError("tone frequency must be positive")
+    settle = time[0] if settle is None else _number(settle, "settle time")
     if settle < time[0]:
         raise ValueError("settle time lies before the record")
     period = 1.0 / frequency
@@ -165,10 +192,10 @@ def _whole_periods(time, values, frequency, settle, points_per_period,
     return np.interp(grid, time, values), periods
 
 
-def tone_amplitudes(time, values, frequency, harmonics, settle=0.0,
+def tone_amplitudes(time, values, frequency, harmonics, settle=None,
                     points_per_period=64):
     """Amplitudes of the given multiples of frequency, from an FFT over the
-    last whole periods of the record after settle."""
+    last whole periods of the record after settle, by default its start."""
     harmonics = [int(h) for h in harmonics]
     if not harmonics or min(harmonics) < 1:
         raise ValueError("harmonic numbers must be 1 or more")
@@ -180,7 +207,7 @@ def tone_amplitudes(time, values, frequency, harmonics, settle=0.0,
     return np.array([abs(spectrum[h * periods]) for h in harmonics])
 
 
-def thd_db(time, values, frequency, settle=0.0, points_per_period=64):
+def thd_db(time, values, frequency, settle=None, points_per_period=64):
     """Harmonics 2 to 5 against the fundamental, in dBc."""
     amplitudes = tone_amplitudes(time, values, frequency, range(1, 6), settle,
                                  points_per_period)
@@ -190,23 +217,24 @@ def thd_db(time, values, frequency, settle=0.0, points_per_period=64):
     return float(20 * np.log10(distortion / amplitudes[0]))
 
 
-def alias_rejection_db(time, values, input_low, input_high,
-                       frequency_low=5e6, frequency_high=60e6, settle=0.0,
-                       points_per_period=256):
-    """Output at frequency_low over output at frequency_high, each referred
-    to its own input amplitude, from an FFT over whole periods of the low
-    tone."""
+def alias_rejection_db(time, values, frequency_low=5e6, frequency_high=60e6,
+                       settle=None, points_per_period=256):
+    """Output amplitude at frequency_low over output amplitude at
+    frequency_high in dB, positive when the high tone is rejected, from an
+    FFT over whole periods of the low tone."""
+    frequency_low = _number(frequency_low, "low tone frequency")
+    frequency_high = _number(frequency_high, "high tone frequency")
+    if not 0 < frequency_low < frequency_high:
+        raise ValueError("tone frequencies must be positive and in order low, high")
     ratio = frequency_high / frequency_low
     if abs(ratio - round(ratio)) > 1e-9:
         raise ValueError("high tone is not a multiple of the low tone")
-    if not (input_low > 0 and input_high > 0):
-        raise ValueError("input amplitudes must be positive")
     low, high = tone_amplitudes(time, values, frequency_low,
                                 [1, int(round(ratio))], settle,
                                 points_per_period)
     if high <= 0:
         raise ValueError("no high tone in the record")
-    return float(20 * np.log10((low / input_low) / (high / input_high)))
+    return float(20 * np.log10(low / high))
 
 
 # CALIBRATION LOOP
@@ -230,6 +258,7 @@ def lock_cycles(time, clock, reset_n, locked, vdd):
     time, clock = _axis_and_values(time, clock, "time", "clock")
     _, reset_n = _axis_and_values(time, reset_n, "time", "reset_n")
     _, locked = _axis_and_values(time, locked, "time", "locked")
+    vdd = _number(vdd, "vdd")
     if not vdd > 0:
         raise ValueError("vdd must be positive")
     threshold = vdd / 2
@@ -242,5 +271,7 @@ def lock_cycles(time, clock, reset_n, locked, vdd):
     if rises.size == 0:
         raise ValueError("locked never rises after the release")
     edges = _rising_edges(time, clock, threshold)
-    counted = (edges > release) & (edges <= rises[0])
-    return int(np.count_nonzero(counted))
+    counted = int(np.count_nonzero((edges > release) & (edges <= rises[0])))
+    if counted == 0:
+        raise ValueError("no clock edge between the release and the rise of locked")
+    return counted

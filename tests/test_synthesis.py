@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from krel import synthesis
+
+# Architecture, prototype and gm tables, typed in from the design notes.
+ELEMENTS = {"c1": 1.7379, "c2": 0.4911, "l2": 0.8068, "c3": 2.5145,
+            "c4": 0.1786, "l4": 0.9825, "c5": 1.9844}
+ROWS = {
+    "v1": [0.603, -0.464, -0.928, 0, -0.111, -0.004],
+    "x2": [0, 0.524, 0, -0.568, 0, 0],
+    "v2": [0.086, -0.066, 0.555, 0, -0.465, -0.016],
+    "x4": [0, 0, 0, 0.657, 0, -0.393],
+    "v3": [0.012, -0.009, 0.077, 0, 1.133, -0.465],
+}
+
+
+@pytest.fixture(scope="module")
+def elements():
+    return synthesis.ladder_elements()
+
+
+@pytest.fixture(scope="module")
+def table(elements):
+    return synthesis.gm_table(elements)[0]
+
+
+@pytest.fixture(scope="module")
+def built(table):
+    return synthesis.kept_entries(table)
+
+
+# LADDER
+
+@pytest.mark.parametrize("name", list(ELEMENTS))
+def test_element_values(elements, name):
+    assert elements[name] == pytest.approx(ELEMENTS[name], abs=1e-3)
+
+
+def test_ladder_matches_the_prototype(elements):
+    assert synthesis.check_ladder(elements) < 1e-6
+
+
+def test_ladder_zeros(elements):
+    a, b = synthesis.ladder_state_space(elements)
+    zeros, _, _ = synthesis.transfer_function(a, b, 2)
+    upper = sorted(abs(zero) for zero in zeros if zero.imag > 0)
+    assert upper == pytest.approx([1.589, 2.387], abs=1e-3)
+    assert np.max(np.abs(zeros.real)) < 1e-6
+
+
+# GM TABLE
+
+@pytest.mark.parametrize("into", list(ROWS))
+def test_gm_rows(table, into):
+    values = [table[(into, source)] for source in synthesis.SOURCES]
+    assert values == pytest.approx(ROWS[into], abs=2e-3)
+
+
+def test_dropped_entries(built):
+    assert ("v1", "v3") not in built and ("v3", "v1") not in built
+    assert len(built) == 17
+    assert min(abs(value) for value in built.values()) >= 0.01
+
+
+def test_built_table_dc_gain_is_0_db(built):
+    figures = synthesis.ideal_response(built)
+    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+# IDEAL RESPONSE
+
+def test_full_table_response(table):
+    figures = synthesis.ideal_response(table)
+    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["minus_3db_ratio"] == pytest.approx(1.0249, abs=2e-4)
+    # The edge sits just past 1 rad/s, so the ripple reads a little over 1 dB.
+    assert figures["ripple_db"] == pytest.approx(1.01, abs=0.01)
+    assert figures["stopband_db"] == pytest.approx(55.0, abs=0.1)
+    assert figures["zeros"] == pytest.approx([1.589, 2.387], abs=1e-3)
+    assert figures["highest_pole_q"] == pytest.approx(7.38, abs=0.01)
+
+
+def test_built_table_response(built):
+    figures = synthesis.ideal_response(built)
+    assert figures["ripple_db"] == pytest.approx(1.17, abs=0.03)
+    assert figures["stopband_40_200_db"] == pytest.approx(53.6, abs=0.2)
+    assert figures["stable"]
+
+
+# CELL WIRING AND SIZES
+
+def test_pin_pairs():
+    assert synthesis.differential(["v1p", "v1n"], "x") == ("v1", 1)
+    assert synthesis.differential(["x2n", "x2p"], "x") == ("x2", -1)
+    assert synthesis.differential(["inp", "inn"], "x") == ("vin", 1)
+    with pytest.raises(synthesis.SynthesisError):
+        synthesis.differential(["v1p", "v2n"], "x")
+
+
+def test_cells_agree_with_the_table(built):
+    magnitudes = {f"k_{a}_{b}": abs(v) for (a, b), v in built.items()}
+    otas, negres, wires, _ = synthesis.read_cells(magnitudes)
+    synthesis.check_signs(built, otas)
+    assert wires["v1"] == {"p": pytest.approx(40e-15), "n": pytest.approx(40e-15)}
+    assert {n["node"] for n in negres} == {"x2", "v2", "x4"}
+
+
+@pytest.mark.parametrize("key", [("v1", "x2"), ("x4", "v2")])
+def test_crossed_sign_fails(built, key):
+    magnitudes = {f"k_{a}_{b}": abs(v) for (a, b), v in built.items()}
+    otas, _, _, _ = synthesis.read_cells(magnitudes)
+    flipped = dict(built)
+    flipped[key] = -flipped[key]
+    with pytest.raises(synthesis.SynthesisError, match="wired"):
+        synthesis.check_signs(flipped, otas)
+
+
+def test_missing_ota_fails(built):
+    magnitudes = {f"k_{a}_{b}": abs(v) for (a, b), v in built.items()}
+    otas, _, _, _ = synthesis.read_cells(magnitudes)
+    with pytest.raises(synthesis.SynthesisError, match="no OTA"):
+        synthesis.check_signs(built, [o for o in otas if o["into"] != "x4"])
+
+
+def test_cmim_side():
+    side = synthesis.cmim_side(4e-12)
+    assert side == pytest.approx(51.59e-6, abs=0.01e-6)
+    assert synthesis.cmim_capacitance(side) == pytest.approx(4e-12, rel=1e-3)
+    with pytest.raises(synthesis.SynthesisError):
+        synthesis.cmim_side(-1e-15)
+
+
+def test_parasitic_estimate_parts():
+    otas = [{"into": "v1", "from": "x2", "k": 0.5}, {"into": "x2", "from": "v1", "k": 0.25}]
+    negres = [{"node": "x2", "k": 0.25}]
+    wires = {"v1": {"p": 40e-15, "n": 40e-15}}
+    estimate = synthesis.parasitic_estimate(otas, negres, wires)
+    assert estimate["v1"]["outputs"] == pytest.approx(0.5 * synthesis.C_OUTPUT_PER_K)
+    assert estimate["v1"]["inputs"] == pytest.approx(0.25 * synthesis.C_INPUT_PER_K)
+    assert estimate["x2"]["negres"] == pytest.approx(0.25 * synthesis.C_NEGRES_PER_K)
+    assert estimate["v3"]["adc"] == pytest.approx(1e-12)
+    with pytest.raises(synthesis.SynthesisError, match="unequal"):
+        synthesis.parasitic_estimate(otas, negres, {"v1": {"p": 40e-15, "n": 30e-15}})
+
+
+def test_sizes_text(built):
+    sides = {node: 50e-6 for node in synthesis.STATES}
+    text = synthesis.sizes_text(built, sides)
+    lines = text.splitlines()
+    assert "generated by krel/synthesis.py" in lines[0].lower()
+    assert "not edit" in lines[0]
+    assert ".param f_edge=20e6" in lines
+    assert ".param c_node=4e-12" in lines
+    assert ".param gu_us=251.327" in lines
+    assert ".param k_v1_x2=0.92758" in lines
+    assert all("-" not in line.split("=")[1] for line in lines if line.startswith(".param k_"))
