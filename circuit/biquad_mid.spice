@@ -16,10 +16,16 @@ xv3_x4 v3p v3n x4n x4p vcm vtail vcasc vdd vss ota k={k_x4_v3}
 xneg_x4 x4p x4n vtail vcasc vdd vss negres k={k_x4_v2+k_x4_v3}
 
 * CAPACITORS
-xc_v2p v2p vss cap_cmim w={w_cap_v2} l={w_cap_v2}
-xc_v2n v2n vss cap_cmim w={w_cap_v2} l={w_cap_v2}
-xc_x4p x4p vss cap_cmim w={w_cap_x4} l={w_cap_x4}
-xc_x4n x4n vss cap_cmim w={w_cap_x4} l={w_cap_x4}
+* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* excess phase near the edge, which would otherwise act as negative loss and peak the response.
+xc_v2p v2p_lead vss cap_cmim w={w_cap_v2} l={w_cap_v2}
+xr_v2p v2p v2p_lead vss rppd w=10u l=1.3u
+xc_v2n v2n_lead vss cap_cmim w={w_cap_v2} l={w_cap_v2}
+xr_v2n v2n v2n_lead vss rppd w=10u l=1.3u
+xc_x4p x4p_lead vss cap_cmim w={w_cap_x4} l={w_cap_x4}
+xr_x4p x4p x4p_lead vss rppd w=10u l=1.3u
+xc_x4n x4n_lead vss cap_cmim w={w_cap_x4} l={w_cap_x4}
+xr_x4n x4n x4n_lead vss rppd w=10u l=1.3u
 
 * WIRE LOADS
 xw_v2p v2p vss cparasitic c=40f

@@ -14,10 +14,16 @@ xv2_x2 v2p v2n x2n x2p vcm vtail vcasc vdd vss ota k={k_x2_v2}
 xneg_x2 x2p x2n vtail vcasc vdd vss negres k={k_x2_v1+k_x2_v2}
 
 * CAPACITORS
-xc_v1p v1p vss cap_cmim w={w_cap_v1} l={w_cap_v1}
-xc_v1n v1n vss cap_cmim w={w_cap_v1} l={w_cap_v1}
-xc_x2p x2p vss cap_cmim w={w_cap_x2} l={w_cap_x2}
-xc_x2n x2n vss cap_cmim w={w_cap_x2} l={w_cap_x2}
+* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* excess phase near the edge, which would otherwise act as negative loss and peak the response.
+xc_v1p v1p_lead vss cap_cmim w={w_cap_v1} l={w_cap_v1}
+xr_v1p v1p v1p_lead vss rppd w=10u l=1.3u
+xc_v1n v1n_lead vss cap_cmim w={w_cap_v1} l={w_cap_v1}
+xr_v1n v1n v1n_lead vss rppd w=10u l=1.3u
+xc_x2p x2p_lead vss cap_cmim w={w_cap_x2} l={w_cap_x2}
+xr_x2p x2p x2p_lead vss rppd w=10u l=1.3u
+xc_x2n x2n_lead vss cap_cmim w={w_cap_x2} l={w_cap_x2}
+xr_x2n x2n x2n_lead vss rppd w=10u l=1.3u
 
 * WIRE LOADS
 xw_v1p v1p vss cparasitic c=40f

@@ -18,7 +18,8 @@ xm_tail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 + as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * CROSS-COUPLED INVERTERS
-* Half-micron lengths keep the latch offset, divided by the pair's gain, near 0.5 mV
+* Half-micron lengths trade latch offset against regeneration. With 1 um the PMOS regenerate
+* too late at tt and ff, both nodes fall together and the SR latch loses the decision.
 xm_latch_n_p latch_p latch_n drain_p vss sg13_lv_nmos w=2u l=0.5u ng=1
 + as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm_latch_n_n latch_n latch_p drain_n vss sg13_lv_nmos w=2u l=0.5u ng=1

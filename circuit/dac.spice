@@ -44,7 +44,7 @@ xm_master vtail vtail vss vss sg13_lv_nmos w=20u l=1u ng=8 as=5.8p ad=5.8p ps=42
 * pairs' sources sit at every corner and code. The shift diode adds the cascode's V_GS and
 * the pair's drain margin. Its current comes back through an extra eighth of a tail, so the
 * follower carries exactly the side current.
-xm_follower vdd vcm cascode_source vss sg13_lv_nmos w=32u l=1u ng=8 as=9.28p ad=9.28p ps=68.6u pd=68.6u
+xm_follower vdd vcm cascode_source vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.6u pd=34.6u
 xm_follow_tail cascode_source vtail vss vss sg13_lv_nmos w=20u l=1u ng=8 as=5.8p ad=5.8p ps=42.3u pd=42.3u
 xm_shift_tail cascode_source vtail vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.73p ad=0.73p ps=5.58u pd=5.58u
 xm_shift vcasc vcasc cascode_source vss sg13_lv_nmos w=0.5u l=3u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u

@@ -9,9 +9,13 @@ xx4_v3 x4p x4n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x4}
 xv3_v3 v3p v3n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v3}
 
 * CAPACITORS
+* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* excess phase near the edge, which would otherwise act as negative loss and peak the response.
 * The ADC's 1 pF per side on the output pins is part of C5, so the cmim is smaller.
-xc_v3p v3p vss cap_cmim w={w_cap_v3} l={w_cap_v3}
-xc_v3n v3n vss cap_cmim w={w_cap_v3} l={w_cap_v3}
+xc_v3p v3p_lead vss cap_cmim w={w_cap_v3} l={w_cap_v3}
+xr_v3p v3p v3p_lead vss rppd w=10u l=1.3u
+xc_v3n v3n_lead vss cap_cmim w={w_cap_v3} l={w_cap_v3}
+xr_v3n v3n v3n_lead vss rppd w=10u l=1.3u
 
 * WIRE LOADS
 xw_v3p v3p vss cparasitic c=40f

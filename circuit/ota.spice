@@ -3,7 +3,7 @@
 * Scale with k: widths and currents follow k and the degeneration follows 1/k.
 * Below 0.5 um a device keeps 0.5 um and grows in length instead, so that W/L still follows k.
 
-.subckt ota inp inn outp outn vcm vtail vcasc vdd vss k=1 wpu=32u lpu=1u ldu=0.5u
+.subckt ota inp inn outp outn vcm vtail vcasc vdd vss k=1 wpu=16u lpu=0.5u ldu=0.5u
 
 * SCALED GEOMETRY
 .param w_pair={max(k*wpu, 0.5u)} l_pair={lpu*max(k*wpu, 0.5u)/(k*wpu)}

@@ -9,9 +9,9 @@ from scipy import optimize, signal
 from krel import measure
 
 # PARASITIC CAPACITANCE PER UNIT K, PER SIDE
-C_OUTPUT_PER_K = 60e-15
-C_INPUT_PER_K = 30e-15
-C_NEGRES_PER_K = 20e-15
+C_OUTPUT_PER_K = 47e-15
+C_INPUT_PER_K = 55e-15
+C_NEGRES_PER_K = 7e-15
 
 # PROTOTYPE
 ORDER = 5

@@ -4,9 +4,9 @@ module krel_cal_cosim (
   output logic [10:0] digital_out
 );
 
-  // Vector element 0 of d_cosim is the MSB of each vector.
-  // Inputs are clk, rst_n, cal_req, slow.
-  // Outputs are code[5:0], locked, enable, precharge, integrate, strobe.
+  // Element 0 of a d_cosim vector is the MSB of the Verilog vector, so the
+  // instance lists [clk rst_n cal_req slow] and
+  // [code5 code4 code3 code2 code1 code0 locked enable precharge integrate strobe].
 
   logic [5:0] code;
   logic       locked;

@@ -1,0 +1,96 @@
+* Replica integrator: four unit OTAs into 16 pF per side, precharge, integrate and enable switches
+
+* ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
+* the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
+
+.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.2
+
+* DIVIDER GEOMETRY
+.param l_total=70u
+.param l_middle={ratio*l_total} l_side={(1 - ratio)*l_total/2}
+
+* INPUT DIVIDER
+* 70 um of 1 um rhigh is about 100 kohm, so the divider draws 3 uA from the references
+xr_top vrefp tap_p vss rhigh w=1u l={l_side}
+xr_middle tap_p tap_n vss rhigh w=1u l={l_middle}
+xr_bottom tap_n vrefn vss rhigh w=1u l={l_side}
+
+* UNIT OTAS
+xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
+xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
+xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
+xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
+
+* NODE COMPENSATION
+xneg outp outn rep_tail vcasc vdd vss negres k=4
+
+* CAPACITORS
+xc_outp1 outp vss cap_cmim w=51.6u l=51.6u
+xc_outp2 outp vss cap_cmim w=51.6u l=51.6u
+xc_outp3 outp vss cap_cmim w=51.6u l=51.6u
+xc_outp4 outp vss cap_cmim w=51.6u l=51.6u
+xc_outn1 outn vss cap_cmim w=51.6u l=51.6u
+xc_outn2 outn vss cap_cmim w=51.6u l=51.6u
+xc_outn3 outn vss cap_cmim w=51.6u l=51.6u
+xc_outn4 outn vss cap_cmim w=51.6u l=51.6u
+
+* CONTROL INVERTERS
+* Each control makes its own complement and a restored copy, so both gates of a switch
+* change within one inverter delay of each other.
+xm_enable_b_n enable_b enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_enable_b_p enable_b enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_enable_on_n enable_on enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_enable_on_p enable_on enable_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+xm_precharge_b_n precharge_b precharge vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives the wide precharge PMOS
+xm_precharge_b_p precharge_b precharge vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xm_precharge_on_n precharge_on precharge_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_precharge_on_p precharge_on precharge_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+xm_integrate_b_n integrate_b integrate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_integrate_b_p integrate_b integrate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_integrate_on_n integrate_on integrate_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_integrate_on_p integrate_on integrate_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* TAIL SWITCH
+* The pass gate carries no DC current, so minimum size is enough to settle the 1.5 pF of tail gates
+xm_tail_pass_n vtail enable_on rep_tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_tail_pass_p vtail enable_b rep_tail vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_tail_off rep_tail enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pulls the tails off
+
+* INTEGRATE SWITCHES
+* About 250 ohm, which moves the OTA outputs by 30 mV at the full 120 uA ramp current
+xm_int_p_n int_p integrate_on outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_int_p_p int_p integrate_b outp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xm_int_n_n int_n integrate_on outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_int_n_p int_n integrate_b outn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+
+* SHORTING SWITCH
+* Holds the OTA outputs at their common mode while the capacitors are away
+xm_short_n int_p integrate_b int_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_short_p int_p integrate_on int_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* PRECHARGE SWITCHES
+* 16 pF must settle to 0.1 percent in one cycle behind 100 ohm of reference source.
+* Both sides use the same gate, so that their charge injection stays alike.
+xm_pre_p_n outp precharge_on vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+xm_pre_p_p outp precharge_b vrefn vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xm_pre_n_n outn precharge_on vrefp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+xm_pre_n_p outn precharge_b vrefp vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+
+* WIRE LOADS
+xw_outp outp vss cparasitic c=40f
+xw_outn outn vss cparasitic c=40f
+xw_int_p int_p vss cparasitic c=30f
+xw_int_n int_n vss cparasitic c=30f
+xw_tap_p tap_p vss cparasitic c=20f
+xw_tap_n tap_n vss cparasitic c=20f
+xw_rep_tail rep_tail vss cparasitic c=30f
+xw_enable_b enable_b vss cparasitic c=5f
+xw_enable_on enable_on vss cparasitic c=5f
+xw_precharge_b precharge_b vss cparasitic c=20f
+xw_precharge_on precharge_on vss cparasitic c=20f
+xw_integrate_b integrate_b vss cparasitic c=10f
+xw_integrate_on integrate_on vss cparasitic c=10f
+
+.ends replica
