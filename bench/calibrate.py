@@ -37,6 +37,7 @@ cload_n outn 0 1p
 
 TRANSIENT = """calibrate_transient
 {includes}.include "{root}/bench/krel_cosim.spice"
+.model krel_logic d_cosim(simulation="{root}/build/cosim/krel_cal_cosim.so")
 {supplies}
 * INPUT AT REST
 vin_p in_p_source 0 0.8
@@ -91,7 +92,7 @@ wrdata response_{name}.txt response
 .end
 """
 
-NOISE = """noise v(outp, outn) vin_p dec 40 10 20meg
+NOISE = """noise v(outp, outn) vin_p dec 40 10 25meg
 setplot noise1
 wrdata noise_{name}.txt onoise_spectrum
 """

@@ -6,7 +6,7 @@
 .subckt comparator inp inn clk outp outn vdd vss
 
 * INPUT PAIR
-* 24 um x 1 um per side gives a pair offset of sigma 1.1 mV against the 1.5 mV budget
+* 24 um x 1 um per side puts the pair alone at sigma 1.1 mV, from the kit mismatch model
 xm_in_p drain_p inp tail vss sg13_lv_nmos w=24u l=1u ng=4
 + as=6.96p ad=6.96p ps=48.58u pd=48.58u
 xm_in_n drain_n inn tail vss sg13_lv_nmos w=24u l=1u ng=4

@@ -3,7 +3,7 @@
 * ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
 * the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
 
-.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.2
+.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.2105
 
 * DIVIDER GEOMETRY
 .param l_total=70u
@@ -42,10 +42,10 @@ xm_enable_b_p enable_b enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad
 xm_enable_on_n enable_on enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm_enable_on_p enable_on enable_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-xm_precharge_b_n precharge_b precharge vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives the wide precharge PMOS
-xm_precharge_b_p precharge_b precharge vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xm_precharge_on_n precharge_on precharge_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm_precharge_on_p precharge_on precharge_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_precharge_b_n precharge_b precharge vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u ; drives the wide precharge PMOS
+xm_precharge_b_p precharge_b precharge vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.64p ad=4.64p ps=32.6u pd=32.6u
+xm_precharge_on_n precharge_on precharge_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm_precharge_on_p precharge_on precharge_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 
 xm_integrate_b_n integrate_b integrate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xm_integrate_b_p integrate_b integrate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -73,10 +73,10 @@ xm_short_p int_p integrate_on int_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p 
 * PRECHARGE SWITCHES
 * 16 pF must settle to 0.1 percent in one cycle behind 100 ohm of reference source.
 * Both sides use the same gate, so that their charge injection stays alike.
-xm_pre_p_n outp precharge_on vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
-xm_pre_p_p outp precharge_b vrefn vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-xm_pre_n_n outn precharge_on vrefp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
-xm_pre_n_p outn precharge_b vrefp vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xm_pre_p_n outp precharge_on vrefn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xm_pre_p_p outp precharge_b vrefn vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
+xm_pre_n_n outn precharge_on vrefp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xm_pre_n_p outn precharge_b vrefp vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
 
 * WIRE LOADS
 xw_outp outp vss cparasitic c=40f

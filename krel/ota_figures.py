@@ -1,0 +1,81 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from krel import spicedata
+
+GU = 251.3e-6              # Gm of a k=1 OTA at the edge
+OFFSET_UNITS = 34          # DAC offset in LSB units
+CAP_NOMINAL = 4.002e-12    # unit cmim at the typical capacitor corner
+
+
+# CODE SWEEP
+def code_figures(gm, cap_scale):
+    if gm.size != 64 or not np.all(np.isfinite(gm)) or np.any(gm <= 0):
+        raise ValueError("the code sweep needs 64 positive Gm values")
+    steps = gm[1:] / gm[:-1] - 1
+    currents = OFFSET_UNITS + np.arange(64)
+    alpha = np.diff(np.log(gm)) / np.diff(np.log(currents))
+    return {
+        "step_pct": 100 * float(np.max(np.abs(steps))),
+        "alpha_code0": float(alpha[0]),
+        "alpha_mean": float(np.log(gm[63] / gm[0]) / np.log(currents[63] / currents[0])),
+        "coverage_top": float(gm[63] / cap_scale / GU),
+        "coverage_bottom": float(gm[0] / cap_scale / GU),
+        "gm_range": float(gm[63] / gm[0]),
+    }
+
+
+# CMFB LOOP
+def phase_margin(frequency, drive_current, load_voltage):
+    """Return ratio of the node's common-mode loop and its margin at unity gain.
+
+    drive_current is the common-mode current drawn by the driving OTAs per volt at their
+    outputs, load_voltage the node's common-mode voltage per ampere into its passive load.
+    """
+    admittance = drive_current
+    loop = admittance * load_voltage
+    magnitude = np.abs(loop)
+    if not (magnitude[0] > 1 and magnitude[-1] < 1):
+        raise ValueError("the common-mode loop gain does not cross unity in the sweep")
+    index = int(np.nonzero(magnitude < 1)[0][0])
+    fraction = np.log(magnitude[index - 1]) / np.log(magnitude[index - 1] / magnitude[index])
+    phase = np.unwrap(np.angle(loop))
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    crossing = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
+    if abs(phase[0]) > np.pi / 2:
+        raise ValueError("the common-mode loop is positive feedback at low frequency")
+    return float(180 + np.degrees(crossing_phase)), float(crossing)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    _, cap = spicedata.read_wrdata(folder / "cap_unit.txt", 1, complex_values=True)
+    cap_unit = float(np.imag(cap[0][0]) / (2 * np.pi * 1e6))
+
+    _, columns = spicedata.read_wrdata(folder / "gm_codes.txt", 1)
+    figures = code_figures(columns[0], cap_unit / CAP_NOMINAL)
+
+    margins = []
+    for code in (0, 63):
+        frequency, values = spicedata.read_wrdata(folder / f"cmfb_code_{code}.txt", 3,
+                                                  complex_values=True)
+        drive = values[0] + values[1]
+        margin, crossing = phase_margin(frequency, drive, values[2] / 1.0)
+        figures[f"cmfb_pm_code{code}_deg"] = margin
+        figures[f"cmfb_crossing_code{code}_mhz"] = crossing / 1e6
+        margins.append(margin)
+    figures["cmfb_pm_deg"] = min(margins)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"ota_figures: {error}", file=sys.stderr)
+        sys.exit(1)
