@@ -129,6 +129,7 @@ wrdata cap_unit.txt cap_current
 destroy
 
 * CODES 0 AND 63
+* vsat is the kit model's V_DS - V_DS,sat. headroom_mv is the smallest one in the stack at code 63.
 foreach level 0 1
   let value = supply * $level
   alter vb0 dc = value
@@ -143,6 +144,15 @@ foreach level 0 1
   let headroom_pair = @n.xgm.xm_in_p.nsg13_lv_nmos[vsat]
   let headroom_tail = @n.xgm.xm_tail_p.nsg13_lv_nmos[vsat]
   print headroom_load headroom_cascode headroom_pair headroom_tail
+  if $level = 1
+    let margins = vector(4)
+    let margins[0] = headroom_load
+    let margins[1] = headroom_cascode
+    let margins[2] = headroom_pair
+    let margins[3] = headroom_tail
+    let headroom_mv = 1000 * vecmin(margins)
+    print headroom_mv
+  end
   let common_mode_v2 = v(v2p)
   print common_mode_v2
   dc vlarge -0.0597 0.0597 0.0001

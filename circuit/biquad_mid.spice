@@ -16,7 +16,7 @@ xv3_x4 v3p v3n x4n x4p vcm vtail vcasc vdd vss ota k={k_x4_v3}
 xneg_x4 x4p x4n vtail vcasc vdd vss negres k={k_x4_v2+k_x4_v3}
 
 * CAPACITORS
-* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* A 41 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
 * excess phase near the edge, which would otherwise act as negative loss and peak the response.
 xc_v2p v2p_lead vss cap_cmim w={w_cap_v2} l={w_cap_v2}
 xr_v2p v2p v2p_lead vss rppd w=10u l=1.3u

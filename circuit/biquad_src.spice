@@ -14,7 +14,7 @@ xv2_x2 v2p v2n x2n x2p vcm vtail vcasc vdd vss ota k={k_x2_v2}
 xneg_x2 x2p x2n vtail vcasc vdd vss negres k={k_x2_v1+k_x2_v2}
 
 * CAPACITORS
-* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* A 41 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
 * excess phase near the edge, which would otherwise act as negative loss and peak the response.
 xc_v1p v1p_lead vss cap_cmim w={w_cap_v1} l={w_cap_v1}
 xr_v1p v1p v1p_lead vss rppd w=10u l=1.3u

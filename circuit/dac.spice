@@ -1,8 +1,8 @@
 * Tail-current DAC: fixed offset plus six binary-weighted sources, master diode and cascode bias
 
-* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/31, so the first step stays under 2 percent of Gm.
-* The unit source is 1 um / 2 um and carries ibias/16. The master diode is a copy of one
-* OTA tail at k=1, so vtail sets 60 uA per side there at about code 20.
+* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/34, so the first step stays under 2 percent of Gm.
+* The unit source is 1 um / 2 um and carries ibias/16. The master diode is four k=1 tails,
+* so vtail sets about 27 uA per side there at code 30.
 
 .subckt dac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vdd vss
 
@@ -11,7 +11,7 @@
 xm_ref ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
 
 * OFFSET SOURCE
-* 31 units, always on, behind a switch that matches the binary branches
+* 34 units, always on, behind a switch that matches the binary branches
 xm_offset offset_drain ibias vss vss sg13_lv_nmos w=34u l=2u ng=34 as=9.86p ad=9.86p ps=72.6u pd=72.6u
 xs_offset sum vdd offset_drain vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
 
@@ -31,13 +31,14 @@ xm_bit5 drain5 ibias vss vss sg13_lv_nmos w=32u l=2u ng=32 as=9.28p ad=9.28p ps=
 xs_bit5 sum b5 drain5 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
 
 * PMOS MIRROR
-* The DAC sum (51 units, 31.9 uA at code 20) is mirrored up by 15/8 into the master
+* The DAC sum (64 units, 40 uA at code 30) is mirrored up by 11/4 into the master
 xm_pdiode sum sum vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.64p ad=4.64p ps=34.6u pd=34.6u
-xm_pmaster vtail sum vdd vdd sg13_lv_pmos w=11u l=1u ng=3 as=3.19p ad=3.19p ps=24.6u pd=24.6u
+xm_pmaster vtail sum vdd vdd sg13_lv_pmos w=44u l=1u ng=12 as=12.76p ad=12.76p ps=90.4u pd=90.4u
 
 * MASTER DIODE
-* A copy of one k=1 tail, so every tail mirrors it by its own k
-xm_master vtail vtail vss vss sg13_lv_nmos w=20u l=1u ng=8 as=5.8p ad=5.8p ps=42.3u pd=42.3u
+* Four k=1 tails, so every tail mirrors it by k/4. One tail alone left vtail so soft that
+* the outputs' common mode coupled back through it, and the common-mode loop kept 22 degrees.
+xm_master vtail vtail vss vss sg13_lv_nmos w=80u l=1u ng=32 as=23.2p ad=23.2p ps=168u pd=168u
 
 * CASCODE BIAS
 * A copy of the input pair follows vcm at the side current, so cascode_source sits where the

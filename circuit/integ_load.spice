@@ -9,7 +9,7 @@ xx4_v3 x4p x4n v3p v3n vcm vtail vcasc vdd vss ota k={k_v3_x4}
 xv3_v3 v3p v3n v3n v3p vcm vtail vcasc vdd vss ota k={k_v3_v3}
 
 * CAPACITORS
-* A 34 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* A 41 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
 * excess phase near the edge, which would otherwise act as negative loss and peak the response.
 * The ADC's 1 pF per side on the output pins is part of C5, so the cmim is smaller.
 xc_v3p v3p_lead vss cap_cmim w={w_cap_v3} l={w_cap_v3}

@@ -16,14 +16,15 @@
 .param l_degen={ldu/k}
 
 * INPUT PAIR
-* 5 um / 0.5 um at 60 uA keeps V_GS near 0.5 V, so the pair and its cascode both stay saturated
+* 16 um / 0.5 um at about 27 uA per side sits near weak inversion, so Gm follows the tail
+* current with an exponent near 0.7 and the DAC's range covers the spread
 xm_in_p drain_p inp source_p vss sg13_lv_nmos w={w_pair} l={l_pair} ng={max(1, floor(w_pair/2.5u + 0.5))}
 + as={w_pair*0.29u} ad={w_pair*0.29u} ps={2*w_pair + 0.58u} pd={2*w_pair + 0.58u}
 xm_in_n drain_n inn source_n vss sg13_lv_nmos w={w_pair} l={l_pair} ng={max(1, floor(w_pair/2.5u + 0.5))}
 + as={w_pair*0.29u} ad={w_pair*0.29u} ps={2*w_pair + 0.58u} pd={2*w_pair + 0.58u}
 
 * DEGENERATION
-* 470 ohm at k=1 (g_m R/2 near 0.13) keeps the tuning exponent high enough for the DAC range
+* About 200 ohm at k=1, so g_m R/2 stays near 0.03 and the tuning exponent stays near 0.7
 xr_degen source_p source_n vss rppd w=1u l={l_degen}
 
 * SPLIT TAILS
