@@ -30,7 +30,7 @@ def code_figures(gm, cap_scale):
 
 # CMFB LOOP
 def phase_margin(frequency, drive_current, load_voltage):
-    """Return ratio of the node's common-mode loop and its margin at unity gain.
+    """Phase margin and unity-gain frequency of a node's common-mode loop.
 
     drive_current is the common-mode current drawn by the driving OTAs per volt at their
     outputs, load_voltage the node's common-mode voltage per ampere into its passive load.
@@ -45,7 +45,9 @@ def phase_margin(frequency, drive_current, load_voltage):
     phase = np.unwrap(np.angle(loop))
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     crossing = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
-    if abs(phase[0]) > np.pi / 2:
+    # Negative feedback starts between 0 and -90 degrees, and an integrator's own pole may
+    # add a little more, so anything outside 0 to -135 degrees is taken as positive feedback.
+    if not -0.75 * np.pi < np.angle(loop[0]) <= 0:
         raise ValueError("the common-mode loop is positive feedback at low frequency")
     return float(180 + np.degrees(crossing_phase)), float(crossing)
 
