@@ -6,14 +6,14 @@ COSIM := $(COSIM_DIR)/krel_cal_cosim.so
 COSIM_TOP := krel_cal_cosim
 RTL := rtl/krel_cal.sv rtl/krel_cal_cosim.sv $(wildcard rtl/sim/*.sv)
 
-.PHONY: all sizes cosim sim test pytest signoff clean
+.PHONY: all sizes cosim sim test pytest signoff plots clean
 
 all: sizes cosim
 
 # GENERATED NETLIST
 sizes: circuit/sizes.spice
 
-circuit/sizes.spice: krel/synthesis.py
+circuit/sizes.spice: krel/synthesis.py circuit/biquad_src.spice circuit/biquad_mid.spice circuit/integ_load.spice
 	$(PYTHON) -m krel.synthesis
 
 # LOGIC FOR D_COSIM
@@ -39,6 +39,11 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# DATASHEET PLOTS
+# Reads the typical-corner runs of calibrate and main, so run those first.
+plots:
+	$(PYTHON) -m krel.plots
 
 clean:
 	rm -rf build

@@ -6,8 +6,10 @@ import subprocess
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Lines that void a run even when ngspice exits with status 0
+# A singular matrix that gmin stepping then resolves is not among them. An operating point
+# that fails for good shows as a transient op, which would leave the latches undefined.
 FATAL = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix"
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient op started"
     r"|no such (vector|file)|could not find|cannot open|unknown subckt|measure .* failed",
     re.IGNORECASE,
 )

@@ -119,6 +119,20 @@ def _divide_exactly(polynomial, divisor, what):
     return quotient
 
 
+def _zero_section(numerator, denominator, zero, shunt_name, tank_name):
+    """Remove the shunt capacitor that moves a zero of transmission to zero, then the
+    series tank that makes it. Returns the shunt, the tank's C and L, and the remaining
+    immittance as numerator and denominator, seen from the far side of the tank."""
+    s = Polynomial([0, 1.0])
+    point = 1j * zero
+    tank_zero = Polynomial([zero ** 2, 0, 1])
+    shunt = (numerator(point) / denominator(point) / point).real
+    remainder = _divide_exactly(numerator - shunt * s * denominator, tank_zero, shunt_name)
+    residue = (denominator(point) / (point * remainder(point))).real
+    rest = _divide_exactly(denominator - residue * s * remainder, tank_zero, tank_name)
+    return shunt, 1 / residue, residue / zero ** 2, remainder, rest
+
+
 def ladder_elements():
     """C1, C2 || L2, C3, C4 || L4, C5 of the pi ladder by zero shifting,
     with Rs = RL = 1."""
@@ -136,32 +150,12 @@ def ladder_elements():
 
     zero_frequencies = np.sort(np.abs(zeros.imag))[::2]
     first, second = zero_frequencies
-    s = Polynomial([0, 1.0])
 
-    # SHUNT C1, SHIFTING THE FIRST ZERO
-    point = 1j * first
-    c1 = (admittance_num(point) / admittance_den(point) / point).real
-    remainder = _divide_exactly(admittance_num - c1 * s * admittance_den,
-                                Polynomial([first ** 2, 0, 1]), "C1")
-
-    # SERIES TANK C2 || L2
-    residue = (admittance_den(point) / (point * remainder(point))).real
-    c2, l2 = 1 / residue, residue / first ** 2
-    impedance_num = _divide_exactly(admittance_den - residue * s * remainder,
-                                    Polynomial([first ** 2, 0, 1]), "tank 2")
-    impedance_den = remainder
-
-    # SHUNT C3, SHIFTING THE SECOND ZERO
-    point = 1j * second
-    c3 = (impedance_den(point) / impedance_num(point) / point).real
-    remainder = _divide_exactly(impedance_den - c3 * s * impedance_num,
-                                Polynomial([second ** 2, 0, 1]), "C3")
-
-    # SERIES TANK C4 || L4
-    residue = (impedance_num(point) / (point * remainder(point))).real
-    c4, l4 = 1 / residue, residue / second ** 2
-    last = _divide_exactly(impedance_num - residue * s * remainder,
-                           Polynomial([second ** 2, 0, 1]), "tank 4")
+    # C1 WITH TANK C2 || L2, THEN C3 WITH TANK C4 || L4
+    c1, c2, l2, impedance_den, impedance_num = _zero_section(
+        admittance_num, admittance_den, first, "C1", "tank 2")
+    c3, c4, l4, remainder, last = _zero_section(
+        impedance_den, impedance_num, second, "C3", "tank 4")
 
     # SHUNT C5 AND THE LOAD
     if last.degree() != 0 or remainder.degree() != 1:
