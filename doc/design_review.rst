@@ -58,8 +58,8 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - S2
      - A request wakes the replica from off, and the three settle cycles do not cover its recovery.
      - high
-     - Eight wake-up cycles with the replica enabled and precharging before the MSB. ``main`` requests a second calibration after the first lock and prints ``recal_code_delta``, held to at most 1 by a project row.
-     - ``main``, goal on ``main.recal_code_delta``
+     - Eight wake-up cycles with the replica enabled and precharging before the MSB. ``main`` requests a second calibration after the first lock and prints ``recal_code_delta``, held to at most 1 by the project row ``recalibration``.
+     - ``main``, project row ``recalibration``
      - fixed, 30 and 30 at tt
    * - S3
      - A level-sensitive request held until ``locked`` restarts the search forever, and a 20 ns pulse can be missed.
