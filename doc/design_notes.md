@@ -6,7 +6,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 ### Wide PMOS loads lost current
 
-- Seen: a single-finger PMOS load of 40 um gave visibly less current than four 10 um fingers at the same bias, in the OTA's first operating points.
+- Seen: in the OTA's first operating points, a wide single-finger PMOS load carried less current than the same width split into narrow fingers.
 - Cause: the kit's PSP model loses current on single fingers wider than about 10 um.
 - Fix: every wide device is drawn in fingers of 5 um (PMOS) or 2.5 um (NMOS). The OTA computes `ng` from its scaled width.
 
@@ -25,7 +25,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 ### Common-mode loop with 22 degrees of margin
 
 - Seen: the `ota` bench gave 22 degrees of phase margin at code 0 on node V1, with the crossing near 64 MHz.
-- Cause: the tail gate line was soft. The DAC's master diode was one k=1 tail, so the outputs' common mode coupled into `vtail` through the tails and came back through every OTA's tail current. With the tail line held by a large capacitor in a scratch run, the margin was 73 degrees.
+- Cause: the tail gate line was soft. The DAC's master diode was one k=1 tail, so the outputs' common mode coupled into `vtail` through the tails and came back through every OTA's tail current. With the tail line held by a 1 nF capacitor in a scratch run, the margin was 67 degrees.
 - Fix: the master diode is four k=1 tails, fed by a PMOS mirror four times larger. The margin is now 62 to 73 degrees over the five corners, and the first code step fell from 2.08 % to 1.92 % at tt. The planted fault tests/faults/single_tail_master.patch puts the old master back.
 
 ### StrongARM lost its decision at tt and ff
