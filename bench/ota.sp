@@ -1,5 +1,6 @@
 KREL ota: code sweep, DC gain, node loss, replica-input compression, CMFB loop and headroom
 
+.include "$ROOT/circuit/sizes.spice"
 .csparam supply = {vdd}
 
 * BIAS
@@ -39,12 +40,12 @@ cgain_p gain_outp 0 4p
 cgain_n gain_outn 0 4p
 
 * NODE V2 LOSS: ITS FIVE OTAS AND ITS NEGRES
-xv2_a ref ref v2p v2n vcm vtail vcasc vdd 0 ota k=0.086
-xv2_b ref ref v2p v2n vcm vtail vcasc vdd 0 ota k=0.066
-xv2_c ref ref v2p v2n vcm vtail vcasc vdd 0 ota k=0.555
-xv2_d ref ref v2p v2n vcm vtail vcasc vdd 0 ota k=0.465
-xv2_e ref ref v2p v2n vcm vtail vcasc vdd 0 ota k=0.016
-xv2_neg v2p v2n vtail vcasc vdd 0 negres k=1.188
+xv2_a ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_vin}
+xv2_b ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_v1}
+xv2_c ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_x2}
+xv2_d ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_x4}
+xv2_e ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_v3}
+xv2_neg v2p v2n vtail vcasc vdd 0 negres k={k_v2_vin + k_v2_v1 + k_v2_x2 + k_v2_x4 + k_v2_v3}
 cv2_p v2p 0 4p
 cv2_n v2n 0 4p
 iv2_p 0 v2p dc 0 ac 0.5
@@ -53,29 +54,23 @@ iv2_n 0 v2n dc 0 ac -0.5
 * CMFB LOOP OF NODE V1, BROKEN AT THE NODE
 * The driving OTAs' outputs are held by a common-mode source, so their feedback current is
 * read without closing the loop. The node's passive load is driven apart by a common-mode current.
+* The self-loading OTA of V1 appears twice, once driving and once reading.
 vcm_drive cm_drive_ac 0 dc 0.8 ac 1
 vdrive_p cm_drive_ac drive_p 0
 vdrive_n cm_drive_ac drive_n 0
-xv1_a ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k=0.596
-xv1_b ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k=0.465
-xv1_c ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k=0.928
-xv1_d ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k=0.111
+xv1_a ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_vin}
+xv1_b ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_v1}
+xv1_c ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_x2}
+xv1_d ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_x4}
 xload_p load_p load_p_lead 0 rppd w=10u l=1.3u
 xload_n load_n load_n_lead 0 rppd w=10u l=1.3u
-xcap_p load_p_lead 0 cap_cmim w=49.35u l=49.35u
-xcap_n load_n_lead 0 cap_cmim w=49.35u l=49.35u
-xread_a load_p load_n ref_a ref_b vcm vtail vcasc vdd 0 ota k=0.465
-xread_b load_p load_n ref_c ref_d vcm vtail vcasc vdd 0 ota k=0.524
-xread_c load_p load_n ref_e ref_f vcm vtail vcasc vdd 0 ota k=0.066
-xread_d load_p load_n ref_g ref_h vcm vtail vcasc vdd 0 ota k=0.009
-vread_a ref_a ref 0
-vread_b ref_b ref 0
-vread_c ref_c ref 0
-vread_d ref_d ref 0
-vread_e ref_e ref 0
-vread_f ref_f ref 0
-vread_g ref_g ref 0
-vread_h ref_h ref 0
+xcap_p load_p_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
+xcap_n load_n_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
+xw_load_p load_p 0 cparasitic c=40f
+xw_load_n load_n 0 cparasitic c=40f
+xread_a load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_v1_v1}
+xread_b load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_x2_v1}
+xread_c load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_v2_v1}
 vload_dc load_dc 0 0.8
 rload_p load_dc load_p 10meg
 rload_n load_dc load_n 10meg

@@ -59,7 +59,8 @@ xm_tail_pass_p vtail enable_b rep_tail vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.1
 xm_tail_off rep_tail enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pulls the tails off
 
 * INTEGRATE SWITCHES
-* About 250 ohm, which moves the OTA outputs by 30 mV at the full 120 uA ramp current
+* About 660 ohm at 0.80 V (tt), so the 60 uA ramp current at the typical lock code
+* moves the OTA outputs by 40 mV
 xm_int_p_n int_p integrate_on outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xm_int_p_p int_p integrate_b outp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 xm_int_n_n int_n integrate_on outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u

@@ -53,7 +53,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The ADC's sampler switches its 1 pF on V3 at the sampling rate, which loads V3 like 100 uS per side and spoils the termination.
      - high
      - A buffer between V3 and the pins, and a switched sampler load in ``main``. Not built yet.
-     - none yet
+     - ``main`` with a 1 pF sampler switched at the ADC's rate, once built
      - listed in signoff/pending
    * - S2
      - A request wakes the replica from off, and the three settle cycles do not cover its recovery.
@@ -77,7 +77,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The planned trim of the cancellation cannot be read by a comparator that decides only the sign at zero, and would not fit in 64 cycles.
      - medium
      - The trim is not built. Its design must subtract the starting voltage before the comparator and fit within the lock budget.
-     - none yet
+     - ``ripple`` and ``lock`` at every corner with the trim searched, once built
      - listed in signoff/pending
    * - S6
      - The search ends on the highest code that is still too slow, so the error runs from zero to one step low.

@@ -51,13 +51,11 @@ def _number(value, name):
     return value
 
 
-def _check_band(axis, start, stop, name, stop_slack=1.0):
-    """The data must cover the band. stop_slack is the factor by which the
-    band may end beyond the last point."""
+def _check_band(axis, start, stop, name):
     start, stop = _number(start, f"{name} start"), _number(stop, f"{name} stop")
     if not start < stop:
         raise ValueError(f"{name} band is empty ({start} to {stop})")
-    if start < axis[0] * (1 - 1e-9) or stop > axis[-1] * stop_slack * (1 + 1e-9):
+    if start < axis[0] * (1 - 1e-9) or stop > axis[-1] * (1 + 1e-9):
         raise ValueError(f"data from {axis[0]:g} to {axis[-1]:g} do not cover "
                          f"the {name} band {start:g} to {stop:g}")
 
@@ -142,19 +140,14 @@ def stopband_attenuation_db(frequency, response, start=40e6, stop=200e6):
 
 def integrated_noise_uv(frequency, density, start=10.0, stop=20e6):
     """RMS noise in uV from an output density in V/sqrt(Hz), integrated
-    from start to stop by the trapezoid rule on the density squared.
-
-    A decade sweep to 20 MHz ends on its last grid point below it (19.95 MHz
-    at 40 points a decade), so the band may end up to one of the record's
-    last steps beyond the data, where the last density is held."""
+    from start to stop by the trapezoid rule on the density squared."""
     frequency, density = _axis_and_values(frequency, density, "frequency",
                                           "density")
     if frequency[0] <= 0:
         raise ValueError("frequency must be positive")
     if np.any(density < 0):
         raise ValueError("noise density is negative")
-    _check_band(frequency, start, stop, "noise",
-                stop_slack=frequency[-1] / frequency[-2])
+    _check_band(frequency, start, stop, "noise")
     power = density ** 2
     inside = (frequency > start) & (frequency < stop)
     band_frequency = np.concatenate([[start], frequency[inside], [stop]])

@@ -4,9 +4,9 @@ import sys
 
 import numpy as np
 
-from krel import spicedata
+from krel import spicedata, synthesis
 
-GU = 251.3e-6              # Gm of a k=1 OTA at the edge
+GU = np.pi * synthesis.F_EDGE * synthesis.C_NODE   # differential Gm of a k=1 OTA at the edge
 OFFSET_UNITS = 34          # DAC offset in LSB units
 CAP_NOMINAL = 4.002e-12    # unit cmim at the typical capacitor corner
 
@@ -35,8 +35,7 @@ def phase_margin(frequency, drive_current, load_voltage):
     drive_current is the common-mode current drawn by the driving OTAs per volt at their
     outputs, load_voltage the node's common-mode voltage per ampere into its passive load.
     """
-    admittance = drive_current
-    loop = admittance * load_voltage
+    loop = drive_current * load_voltage
     magnitude = np.abs(loop)
     if not (magnitude[0] > 1 and magnitude[-1] < 1):
         raise ValueError("the common-mode loop gain does not cross unity in the sweep")
@@ -65,7 +64,7 @@ def main():
         frequency, values = spicedata.read_wrdata(folder / f"cmfb_code_{code}.txt", 3,
                                                   complex_values=True)
         drive = values[0] + values[1]
-        margin, crossing = phase_margin(frequency, drive, values[2] / 1.0)
+        margin, crossing = phase_margin(frequency, drive, values[2])
         figures[f"cmfb_pm_code{code}_deg"] = margin
         figures[f"cmfb_crossing_code{code}_mhz"] = crossing / 1e6
         margins.append(margin)

@@ -7,12 +7,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from krel import measure, spicedata  # noqa: E402
+from krel import main_figures, measure, spicedata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
-MAIN_COLUMNS = 13
 
 
 def response_plot(folder, target):
@@ -42,9 +41,10 @@ def response_plot(folder, target):
 
 
 def lock_plot(folder, target):
-    time, columns = spicedata.read_wrdata(folder / "main.txt", MAIN_COLUMNS)
-    output, locked = columns[1], columns[5]
-    bits = columns[7:13]
+    time, columns = spicedata.read_wrdata(folder / "main.txt", len(main_figures.COLUMNS))
+    data = dict(zip(main_figures.COLUMNS, columns))
+    output, locked = data["output"], data["locked"]
+    bits = [data[f"code{bit}"] for bit in range(6)]
     vdd = float(np.max(locked))
     code = sum((bit > vdd / 2).astype(int) << position for position, bit in enumerate(bits))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(9, 4.4), sharex=True)

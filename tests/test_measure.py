@@ -118,9 +118,9 @@ def test_response_that_never_falls_fails():
 
 # NOISE
 
-def noise_axis():
-    # As ngspice writes dec 40 10 20meg, ending at 19.95 MHz.
-    return 10 * 10 ** (np.arange(253) / 40)
+def noise_axis(points=256):
+    # As ngspice writes dec 40 10 25meg, ending at 23.7 MHz.
+    return 10 * 10 ** (np.arange(points) / 40)
 
 
 def test_flat_noise():
@@ -143,6 +143,13 @@ def test_noise_flicker():
     density = np.sqrt(1e-12 / frequency)
     expected = np.sqrt(1e-12 * np.log(20e6 / 10)) * 1e6
     assert measure.integrated_noise_uv(frequency, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_record_ending_below_the_band_fails():
+    # dec 40 10 20meg ends on its last grid point, 19.95 MHz.
+    frequency = noise_axis(points=253)
+    with pytest.raises(ValueError, match="do not cover"):
+        measure.integrated_noise_uv(frequency, np.full(frequency.size, 100e-9))
 
 
 @pytest.mark.parametrize("case", ["short", "negative", "complex", "nan", "low_start", "missing"])

@@ -40,7 +40,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Alias rejection, 60 MHz against 5 MHz | at least 40 dB | 49.1 dB | same run |
 | Supply power after lock | at most 2.5 mW | 0.97 mW | same run |
 | Largest Gm step between codes | at most 2 % | 1.92 % | `signoff sim signoff/krel.toml ota --corner tt` |
-| Common-mode loop phase margin | at least 45 deg | 67.3 deg | same run |
+| Common-mode loop phase margin | at least 45 deg | 74.7 deg | same run |
 | Headroom at code 63 | printed | 34 mV (cascode) | same run |
 
 The noise figure is an estimate from .noise with the code held, since ngspice has no periodic noise analysis. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figures.

@@ -45,7 +45,7 @@ Runs: `signoff sim signoff/krel.toml calibrate --corner C`, `... main --corner C
 | Code after a request | equal within 1 | 30 | 53 | 19 | 63 | 7 |
 | Power after lock (mW) | at most 2.5 at tt | 0.97 | 0.97 | 1.06 | 1.15 | 0.81 |
 | Largest code step (%) | at most 2 | 1.92 | 1.99 | 1.89 | 1.90 | 1.88 |
-| Common-mode phase margin (deg) | at least 45 | 67.3 | 73.4 | 63.6 | 69.2 | 62.2 |
+| Common-mode phase margin (deg) | at least 45 | 74.7 | 80.9 | 67.3 | 77.2 | 69.4 |
 | Headroom at code 63 (mV) | printed | 34 | 32 | -137 | -9 | -20 |
 
 Over 10 mismatch samples at tt the edge after calibration lies between 19.43 and 20.59 MHz, with lock codes from 28 to 35.

@@ -26,7 +26,13 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: the `ota` bench gave 22 degrees of phase margin at code 0 on node V1, with the crossing near 64 MHz.
 - Cause: the tail gate line was soft. The DAC's master diode was one k=1 tail, so the outputs' common mode coupled into `vtail` through the tails and came back through every OTA's tail current. With the tail line held by a 1 nF capacitor in a scratch run, the margin was 67 degrees.
-- Fix: the master diode is four k=1 tails, fed by a PMOS mirror four times larger. The margin is now 62 to 73 degrees over the five corners, and the first code step fell from 2.08 % to 1.92 % at tt. The planted fault tests/faults/single_tail_master.patch puts the old master back.
+- Fix: the master diode is four k=1 tails, fed by a PMOS mirror four times larger. The margin is now 67 to 81 degrees over the five corners, and the first code step fell from 2.08 % to 1.92 % at tt. The planted fault tests/faults/single_tail_master.patch puts the old master back.
+
+### Stale node values in the ota bench
+
+- Seen: the common-mode loop of V1 in the `ota` bench used a cmim side of 49.35 um, k values typed in by hand, a reader from V3 that the filter no longer has, and no wire load. The filter's V1 has a 50.30 um cmim and 40 fF of wire per side.
+- Cause: the values were copied from an earlier synthesis run.
+- Fix: the bench includes circuit/sizes.spice and takes every k and cmim side from it. The margin at tt moved from 67.3 to 74.7 degrees.
 
 ### StrongARM lost its decision at tt and ff
 
@@ -40,6 +46,12 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: vlnggen names the library after the first source ending in `.v`, and ours end in `.sv`. It does not pass Verilator's status on.
 - Fix: the Makefile checks that the library exists and renames it.
 
+### Mismatch samples voided by a resolved singular matrix
+
+- Seen: one mismatch sample of `calibrate` at ss_hot and one at ff_hot failed, although ngspice had finished.
+- Cause: our run wrapper took the warning "singular matrix" as fatal, even where gmin stepping then found the operating point.
+- Fix: the wrapper no longer stops on that warning. It stops on "Transient op started" instead, which ngspice prints when the operating point fails for good.
+
 ### Code sweep written with the wrong scale
 
 - Seen: `wrdata` wrote the 64 Gm values of the code sweep against the scale of the last analysis.
@@ -47,6 +59,11 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Fix: the bench sets a scale vector of the code numbers first (`setscale`).
 
 ## Open
+
+### Code step at ss_cold
+
+- Seen: the largest code step at ss_cold is 1.99 %, against the limit of 2 %. It is met, with almost no margin.
+- Cause: the tuning exponent is highest near code 0 at the slow cold corner, and Ilsb/I0 = 1/34 was set close to the limit to keep the range.
 
 ### Tuning range against the Gm/C spread (attempt 1)
 
