@@ -47,3 +47,24 @@ plots:
 
 clean:
 	rm -rf build
+
+# DRAWN MIDDLE BIQUAD
+# The schematic that LVS reads, the GDS, our own LU.b and wide-metal checks, and the picture.
+DRAWN := circuit/biquad_mid_drawn.spice
+DRAWN_GDS := build/layout/biquad_mid.gds
+
+.PHONY: drawn layout layout-rules layout-plot
+
+drawn: $(DRAWN)
+
+$(DRAWN): layout/biquad_mid_netlist.py circuit/biquad_mid.spice circuit/ota.spice circuit/negres.spice circuit/sizes.spice
+	$(PYTHON) layout/biquad_mid_netlist.py
+
+layout: $(DRAWN)
+	$(PYTHON) layout/biquad_mid.py
+
+layout-rules: layout
+	$(PYTHON) -m krel.layout_rules $(DRAWN_GDS)
+
+layout-plot: layout
+	klayout -zz -r layout/biquad_mid_plot.py -rd gds=$(DRAWN_GDS) -rd png=doc/plots/biquad_mid_layout.png

@@ -30,7 +30,6 @@ vrefp_source vrefp_ref 0 0.95
 rrefp vrefp_ref vrefp {reference_ohms}
 vrefn_source vrefn_ref 0 0.65
 rrefn vrefn_ref vrefn {reference_ohms}
-ibias_source vdd ibias 10u
 cload_p outp 0 1p
 cload_n outn 0 1p
 """
@@ -52,7 +51,7 @@ vrst rst_source 0 pwl(0 0 {release} 0 {release_end} {vdd})
 rrst rst_source rst_n 50
 vreq cal_req 0 0
 
-xdut inp inn outp outn vcm vrefp vrefn ibias clk rst_n cal_req
+xdut inp inn outp outn vcm vrefp vrefn clk rst_n cal_req
 + code0 code1 code2 code3 code4 code5 locked vdd 0 krel_cosim
 
 .control
@@ -78,7 +77,7 @@ vprecharge precharge 0 0
 vintegrate integrate 0 0
 vstrobe strobe 0 0
 
-xdut inp inn outp outn vcm vrefp vrefn ibias code0 code1 code2 code3 code4 code5
+xdut inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
 + enable precharge integrate strobe slow vdd 0 krel
 
 .control

@@ -1,6 +1,6 @@
 * KREL with its calibration logic in d_cosim, for benches only
 
-.subckt krel_cosim inp inn outp outn vcm vrefp vrefn ibias clk rst_n cal_req
+.subckt krel_cosim inp inn outp outn vcm vrefp vrefn clk rst_n cal_req
 + code0 code1 code2 code3 code4 code5 locked vdd vss
 
 * INPUT BRIDGES
@@ -43,7 +43,7 @@ rintegrate integrate_source integrate 100
 rstrobe strobe_source strobe 100
 
 * ANALOG TOP
-xkrel inp inn outp outn vcm vrefp vrefn ibias code0 code1 code2 code3 code4 code5
+xkrel inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
 + enable precharge integrate strobe slow vdd vss krel
 
 .ends krel_cosim

@@ -19,7 +19,6 @@ vrefp_source vrefp_ref 0 0.95
 rrefp vrefp_ref vrefp 100
 vrefn_source vrefn_ref 0 0.65
 rrefn vrefn_ref vrefn 100
-ibias_source vdd ibias 10u
 
 * SIGNAL
 * A 2 MHz tone for three periods, then the 5 and 60 MHz pair, each starting at a zero crossing.
@@ -42,7 +41,7 @@ rreq req_source cal_req 50
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-xdut inp inn outp outn vcm vrefp vrefn ibias clk rst_n cal_req
+xdut inp inn outp outn vcm vrefp vrefn clk rst_n cal_req
 + code0 code1 code2 code3 code4 code5 locked vdd 0 krel_cosim
 
 .control

@@ -2,27 +2,30 @@ KREL ota: code sweep, DC gain, node loss, replica-input compression, CMFB loop a
 
 .include "$ROOT/circuit/sizes.spice"
 .csparam supply = {vdd}
+.csparam f_edge = {f_edge}
+.csparam c_node = {c_node}
 
 * BIAS
 vdd vdd 0 {vdd}
 vcm_source vcm_ref 0 0.8
 rcm vcm_ref vcm 1k
 vref ref 0 0.8
-ibias_source vdd ibias 10u
+xbias vdd 0 ibias buffer_reference bias
+xbuffer ref ref buffer_p buffer_n buffer_reference vdd 0 buffer
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 0
-xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vdd 0 dac
+xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd 0 dac
 
 * GM: OUTPUTS HELD AT 0.80 V
 vgm_p gm_inp 0 dc 0.8 ac 0.5
 vgm_n gm_inn 0 dc 0.8 ac -0.5
 vgm_out_p gm_outp ref 0
 vgm_out_n gm_outn ref 0
-xgm gm_inp gm_inn gm_outp gm_outn vcm vtail vcasc vdd 0 ota k=1
+xgm gm_inp gm_inn gm_outp gm_outn vcm vtail vcasc vload vdd 0 ota k=1
 
 * COMPRESSION: 59.7 MV DIFFERENTIAL, AS AT THE REPLICA INPUT
 vlarge large_d 0 0
@@ -30,52 +33,71 @@ blarge_p large_inp 0 v = 0.8 + v(large_d)/2
 blarge_n large_inn 0 v = 0.8 - v(large_d)/2
 vlarge_out_p large_outp ref 0
 vlarge_out_n large_outn ref 0
-xlarge large_inp large_inn large_outp large_outn vcm vtail vcasc vdd 0 ota k=1
+xlarge large_inp large_inn large_outp large_outn vcm vtail vcasc vload vdd 0 ota k=1
 
 * DC GAIN: OUTPUTS OPEN ON 4 PF
 vgain_p gain_inp 0 dc 0.8 ac 0.5
 vgain_n gain_inn 0 dc 0.8 ac -0.5
-xgain gain_inp gain_inn gain_outp gain_outn vcm vtail vcasc vdd 0 ota k=1
-cgain_p gain_outp 0 4p
-cgain_n gain_outn 0 4p
+xgain gain_inp gain_inn gain_outp gain_outn vcm vtail vcasc vload vdd 0 ota k=1
+cgain_p gain_outp 0 {c_node}
+cgain_n gain_outn 0 {c_node}
 
-* NODE V2 LOSS: ITS FIVE OTAS AND ITS NEGRES
-xv2_a ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_vin}
-xv2_b ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_v1}
-xv2_c ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_x2}
-xv2_d ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_x4}
-xv2_e ref ref v2p v2n vcm vtail vcasc vdd 0 ota k={k_v2_v3}
+* NODE LOSS AT V2 AND X4: EACH NODE'S OTAS AND ITS NEGRES
+* A differential current of 0.5 A per side is injected, so the real part of the inverse of
+* the differential voltage is the node's conductance per side.
+xv2_a ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_vin}
+xv2_b ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_v1}
+xv2_c ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_x2}
+xv2_d ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_x4}
+xv2_e ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_v3}
 xv2_neg v2p v2n vtail vcasc vdd 0 negres k={k_v2_vin + k_v2_v1 + k_v2_x2 + k_v2_x4 + k_v2_v3}
-cv2_p v2p 0 4p
-cv2_n v2n 0 4p
+xv2_read_a v2p v2n ref ref vcm vtail vcasc vload vdd 0 ota k={k_x2_v2}
+xv2_read_b v2p v2n ref ref vcm vtail vcasc vload vdd 0 ota k={k_x4_v2}
+cv2_p v2p 0 {c_node}
+cv2_n v2n 0 {c_node}
 iv2_p 0 v2p dc 0 ac 0.5
 iv2_n 0 v2n dc 0 ac -0.5
+
+xx4_a ref ref x4p x4n vcm vtail vcasc vload vdd 0 ota k={k_x4_v2}
+xx4_b ref ref x4p x4n vcm vtail vcasc vload vdd 0 ota k={k_x4_v3}
+xx4_neg x4p x4n vtail vcasc vdd 0 negres k={k_x4_v2 + k_x4_v3}
+xx4_read_a x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v1_x4}
+xx4_read_b x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v2_x4}
+xx4_read_c x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v3_x4}
+cx4_p x4p 0 {c_node}
+cx4_n x4n 0 {c_node}
+ix4_p 0 x4p dc 0 ac 0.5
+ix4_n 0 x4n dc 0 ac -0.5
 
 * CMFB LOOP OF NODE V1, BROKEN AT THE NODE
 * The driving OTAs' outputs are held by a common-mode source, so their feedback current is
 * read without closing the loop. The node's passive load is driven apart by a common-mode current.
+* Each of the two sources runs alone. Every fixture shares the bias lines, and with the load's
+* current on as well, its large swing reached the drivers through the readers' tails and vtail.
 * The self-loading OTA of V1 appears twice, once driving and once reading.
-vcm_drive cm_drive_ac 0 dc 0.8 ac 1
+vcm_drive cm_drive_ac 0 dc 0.8 ac 0
 vdrive_p cm_drive_ac drive_p 0
 vdrive_n cm_drive_ac drive_n 0
-xv1_a ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_vin}
-xv1_b ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_v1}
-xv1_c ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_x2}
-xv1_d ref ref drive_p drive_n vcm vtail vcasc vdd 0 ota k={k_v1_x4}
+xv1_a ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_vin}
+xv1_b ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_v1}
+xv1_c ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_x2}
+xv1_d ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_x4}
+xv1_e ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_v3}
 xload_p load_p load_p_lead 0 rppd w=10u l=1.3u
 xload_n load_n load_n_lead 0 rppd w=10u l=1.3u
 xcap_p load_p_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
 xcap_n load_n_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
 xw_load_p load_p 0 cparasitic c=40f
 xw_load_n load_n 0 cparasitic c=40f
-xread_a load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_v1_v1}
-xread_b load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_x2_v1}
-xread_c load_p load_n ref ref vcm vtail vcasc vdd 0 ota k={k_v2_v1}
+xread_a load_p load_n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v1_v1}
+xread_b load_p load_n ref ref vcm vtail vcasc vload vdd 0 ota k={k_x2_v1}
+xread_c load_p load_n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v2_v1}
+xread_d load_p load_n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v3_v1}
 vload_dc load_dc 0 0.8
 rload_p load_dc load_p 10meg
 rload_n load_dc load_n 10meg
-iload_p 0 load_p dc 0 ac 0.5
-iload_n 0 load_n dc 0 ac 0.5
+iload_p 0 load_p dc 0 ac 0
+iload_n 0 load_n dc 0 ac 0
 
 * CAPACITOR CORNER
 vcap cap_top 0 dc 0 ac 1
@@ -123,54 +145,113 @@ let cap_current = -i(vcap)
 wrdata cap_unit.txt cap_current
 destroy
 
-* CODES 0 AND 63
-* vsat is the kit model's V_DS - V_DS,sat. headroom_mv is the smallest one in the stack at code 63.
-foreach level 0 1
-  let value = supply * $level
-  alter vb0 dc = value
-  alter vb1 dc = value
-  alter vb2 dc = value
-  alter vb3 dc = value
-  alter vb4 dc = value
-  alter vb5 dc = value
-  op
-  let headroom_load = @n.xgm.xm_load_p.nsg13_lv_pmos[vsat]
-  let headroom_cascode = @n.xgm.xm_casc_p.nsg13_lv_nmos[vsat]
-  let headroom_pair = @n.xgm.xm_in_p.nsg13_lv_nmos[vsat]
-  let headroom_tail = @n.xgm.xm_tail_p.nsg13_lv_nmos[vsat]
-  print headroom_load headroom_cascode headroom_pair headroom_tail
-  if $level = 1
-    let margins = vector(4)
-    let margins[0] = headroom_load
-    let margins[1] = headroom_cascode
-    let margins[2] = headroom_pair
-    let margins[3] = headroom_tail
-    let headroom_mv = 1000 * vecmin(margins)
-    print headroom_mv
+* CODES 0, 32 AND 63
+* vsat is the kit model's V_DS - V_DS,sat and vdss its V_DS,sat. The stack must fit between
+* load saturation at the top, VDD - V_SD,sat, and the pair's need at the bottom,
+* V_GS + V_DS,sat(tail), with the largest node swing on both sides of 0.80 V. The swing is
+* that of V3 in main at tt (35 mV per side). The loss is the node's conductance per side in
+* units of 2 pi f_edge C_node.
+foreach code 0 32 63
+  let bit = 0
+  while bit < 6
+    let value = supply * (floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1)))
+    if bit = 0
+      alter vb0 dc = value
+    end
+    if bit = 1
+      alter vb1 dc = value
+    end
+    if bit = 2
+      alter vb2 dc = value
+    end
+    if bit = 3
+      alter vb3 dc = value
+    end
+    if bit = 4
+      alter vb4 dc = value
+    end
+    if bit = 5
+      alter vb5 dc = value
+    end
+    let bit = bit + 1
   end
-  let common_mode_v2 = v(v2p)
-  print common_mode_v2
+  op
+  let margin_load_code$code = @n.xgm.xm_load_p.nsg13_lv_pmos[vsat]
+  let margin_trim_code$code = @n.xgm.xm_trim_p.nsg13_lv_pmos[vsat]
+  let margin_cascode_code$code = @n.xgm.xm_casc_p.nsg13_lv_nmos[vsat]
+  let margin_pair_code$code = @n.xgm.xm_in_p.nsg13_lv_nmos[vsat]
+  let margin_tail_code$code = @n.xgm.xm_tail_p.nsg13_lv_nmos[vsat]
+  print margin_load_code$code margin_trim_code$code margin_cascode_code$code margin_pair_code$code margin_tail_code$code
+  if $code = 63
+    let load_saturation = vector(2)
+    let load_saturation[0] = @n.xgm.xm_load_p.nsg13_lv_pmos[vdss]
+    let load_saturation[1] = @n.xgm.xm_trim_p.nsg13_lv_pmos[vdss]
+    let top = supply - vecmax(load_saturation)
+    let bottom = 0.8 - v(xgm.source_p) + @n.xgm.xm_tail_p.nsg13_lv_nmos[vdss]
+    let headroom_window_mv = 1000 * (top - bottom)
+    let headroom_top_mv = 1000 * (top - 0.8) - 35
+    let headroom_bottom_mv = 1000 * (0.8 - bottom) - 35
+    let headroom_mv = headroom_window_mv - 70
+    print headroom_window_mv headroom_top_mv headroom_bottom_mv headroom_mv
+  end
+  let common_mode_code$code = v(gain_outp)
+  print common_mode_code$code
   dc vlarge -0.0597 0.0597 0.0001
   let current = (i(vlarge_out_p) - i(vlarge_out_n)) / 2
   let last = length(current) - 1
   let middle = floor(last / 2)
   let gm_large = (current[last] - current[0]) / 0.1194
   let gm_small = (current[middle + 10] - current[middle - 10]) / 2m
-  let compression_pct = 100 * (1 - gm_large / gm_small)
-  print gm_large gm_small compression_pct
+  let compression_pct_code$code = 100 * (1 - gm_large / gm_small)
+  print compression_pct_code$code
   destroy
   ac dec 10 10 10
-  let dc_gain_db = db((v(gain_outp) - v(gain_outn)))
-  let loss_v2 = real(1 / (v(v2p) - v(v2n))) / 251.3e-6
-  print dc_gain_db loss_v2
+  let dc_gain_db_code$code = db((v(gain_outp) - v(gain_outn)))
+  let loss_v2_code$code = real(1 / (v(v2p) - v(v2n))) / (2 * pi * f_edge * c_node)
+  let loss_x4_code$code = real(1 / (v(x4p) - v(x4n))) / (2 * pi * f_edge * c_node)
+  print dc_gain_db_code$code loss_v2_code$code loss_x4_code$code
   destroy
-  ac dec 40 10k 2g
-  if $level = 0
-    wrdata cmfb_code_0.txt i(vdrive_p) i(vdrive_n) v(load_p)
-  else
-    wrdata cmfb_code_63.txt i(vdrive_p) i(vdrive_n) v(load_p)
+  if $code <> 32
+    alter vgm_p ac = 0
+    alter vgm_n ac = 0
+    alter vgain_p ac = 0
+    alter vgain_n ac = 0
+    alter iv2_p ac = 0
+    alter iv2_n ac = 0
+    alter ix4_p ac = 0
+    alter ix4_n ac = 0
+    alter vcap ac = 0
+    alter vcm_drive ac = 1
+    ac dec 40 10k 2g
+    if $code = 0
+      wrdata cmfb_drive_code_0.txt i(vdrive_p) i(vdrive_n)
+    else
+      wrdata cmfb_drive_code_63.txt i(vdrive_p) i(vdrive_n)
+    end
+    destroy
+    alter vcm_drive ac = 0
+    alter iload_p ac = 0.5
+    alter iload_n ac = 0.5
+    ac dec 40 10k 2g
+    if $code = 0
+      wrdata cmfb_load_code_0.txt v(load_p)
+    else
+      wrdata cmfb_load_code_63.txt v(load_p)
+    end
+    destroy
+    alter vgm_p ac = 0.5
+    alter vgm_n ac = -0.5
+    alter vgain_p ac = 0.5
+    alter vgain_n ac = -0.5
+    alter iv2_p ac = 0.5
+    alter iv2_n ac = -0.5
+    alter ix4_p ac = 0.5
+    alter ix4_n ac = -0.5
+    alter vcap ac = 1
+    alter vcm_drive ac = 0
+    alter iload_p ac = 0
+    alter iload_n ac = 0
   end
-  destroy
 end
 .endc
 .end

@@ -1,18 +1,18 @@
 * Middle biquad: node V2 and inductor state x4, infinite Q
 
-.subckt biquad_mid inp inn v1p v1n x2p x2n v3p v3n v2p v2n x4p x4n vcm vtail vcasc vdd vss
+.subckt biquad_mid inp inn v1p v1n x2p x2n v3p v3n v2p v2n x4p x4n vcm vtail vcasc vload vdd vss
 
 * INTO V2
-xin_v2 inp inn v2p v2n vcm vtail vcasc vdd vss ota k={k_v2_vin}
-xv1_v2 v1p v1n v2n v2p vcm vtail vcasc vdd vss ota k={k_v2_v1}
-xx2_v2 x2p x2n v2p v2n vcm vtail vcasc vdd vss ota k={k_v2_x2}
-xx4_v2 x4p x4n v2n v2p vcm vtail vcasc vdd vss ota k={k_v2_x4}
-xv3_v2 v3p v3n v2n v2p vcm vtail vcasc vdd vss ota k={k_v2_v3}
+xin_v2 inp inn v2p v2n vcm vtail vcasc vload vdd vss ota k={k_v2_vin}
+xv1_v2 v1p v1n v2n v2p vcm vtail vcasc vload vdd vss ota k={k_v2_v1}
+xx2_v2 x2p x2n v2p v2n vcm vtail vcasc vload vdd vss ota k={k_v2_x2}
+xx4_v2 x4p x4n v2n v2p vcm vtail vcasc vload vdd vss ota k={k_v2_x4}
+xv3_v2 v3p v3n v2n v2p vcm vtail vcasc vload vdd vss ota k={k_v2_v3}
 xneg_v2 v2p v2n vtail vcasc vdd vss negres k={k_v2_vin+k_v2_v1+k_v2_x2+k_v2_x4+k_v2_v3}
 
 * INTO X4
-xv2_x4 v2p v2n x4p x4n vcm vtail vcasc vdd vss ota k={k_x4_v2}
-xv3_x4 v3p v3n x4n x4p vcm vtail vcasc vdd vss ota k={k_x4_v3}
+xv2_x4 v2p v2n x4p x4n vcm vtail vcasc vload vdd vss ota k={k_x4_v2}
+xv3_x4 v3p v3n x4n x4p vcm vtail vcasc vload vdd vss ota k={k_x4_v3}
 xneg_x4 x4p x4n vtail vcasc vdd vss negres k={k_x4_v2+k_x4_v3}
 
 * CAPACITORS

@@ -1,16 +1,17 @@
 * Source biquad: node V1 (source termination) and inductor state x2
 
-.subckt biquad_src inp inn v2p v2n x4p x4n v3p v3n v1p v1n x2p x2n vcm vtail vcasc vdd vss
+.subckt biquad_src inp inn v2p v2n x4p x4n v3p v3n v1p v1n x2p x2n vcm vtail vcasc vload vdd vss
 
 * INTO V1
-xin_v1 inp inn v1p v1n vcm vtail vcasc vdd vss ota k={k_v1_vin}
-xv1_v1 v1p v1n v1n v1p vcm vtail vcasc vdd vss ota k={k_v1_v1}
-xx2_v1 x2p x2n v1n v1p vcm vtail vcasc vdd vss ota k={k_v1_x2}
-xx4_v1 x4p x4n v1n v1p vcm vtail vcasc vdd vss ota k={k_v1_x4}
+xin_v1 inp inn v1p v1n vcm vtail vcasc vload vdd vss ota k={k_v1_vin}
+xv1_v1 v1p v1n v1n v1p vcm vtail vcasc vload vdd vss ota k={k_v1_v1}
+xx2_v1 x2p x2n v1n v1p vcm vtail vcasc vload vdd vss ota k={k_v1_x2}
+xx4_v1 x4p x4n v1n v1p vcm vtail vcasc vload vdd vss ota k={k_v1_x4}
+xv3_v1 v3p v3n v1n v1p vcm vtail vcasc vload vdd vss ota k={k_v1_v3}
 
 * INTO X2
-xv1_x2 v1p v1n x2p x2n vcm vtail vcasc vdd vss ota k={k_x2_v1}
-xv2_x2 v2p v2n x2n x2p vcm vtail vcasc vdd vss ota k={k_x2_v2}
+xv1_x2 v1p v1n x2p x2n vcm vtail vcasc vload vdd vss ota k={k_x2_v1}
+xv2_x2 v2p v2n x2n x2p vcm vtail vcasc vload vdd vss ota k={k_x2_v2}
 xneg_x2 x2p x2n vtail vcasc vdd vss negres k={k_x2_v1+k_x2_v2}
 
 * CAPACITORS

@@ -1,59 +1,102 @@
-* Tail-current DAC: fixed offset plus six binary-weighted sources, master diode and cascode bias
+* Tail-current DAC: fixed offset plus six binary-weighted sources, master diode and stack bias
 
-* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/34, so the first step stays under 2 percent of Gm.
-* The unit source is 1 um / 2 um and carries ibias/16. The master diode is four k=1 tails,
-* so vtail sets about 27 uA per side there at code 30.
+* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/26, so the first step stays under 2 percent of Gm.
+* The unit source is 1 um / 8 um and carries ibias/16. The master diode is four k=1 tails.
 
-.subckt dac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vdd vss
+.subckt dac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd vss l_split=30u l_copy=0.5u
++ w_load=128u l_load=4u w_follow=8u l_follow=1u
+
+* MIRROR RATIO
+* The master takes five times the DAC sum, about 34 uA per unit tail at code 32
+.param ratio=5
 
 * REFERENCE
-* Sixteen units take the 10 uA reference
-xm_ref ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
+* Sixteen units take the reference from the bias block. 8 um keeps the units in moderate
+* inversion. A cascode diode sits on top, so that the sum cascode below holds every unit's
+* drain at the reference diode's own drain voltage.
+xm_ref_cascode ibias ibias ref_gate vss sg13_lv_nmos w=8u l=1u ng=4 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xm_ref ref_gate ref_gate vss vss sg13_lv_nmos w=16u l=8u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
 
 * OFFSET SOURCE
-* 34 units, always on, behind a switch that matches the binary branches
-xm_offset offset_drain ibias vss vss sg13_lv_nmos w=34u l=2u ng=34 as=9.86p ad=9.86p ps=72.6u pd=72.6u
-xs_offset sum vdd offset_drain vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+* 26 units, always on, behind a switch that matches the binary branches
+xm_offset offset_drain ref_gate vss vss sg13_lv_nmos w=26u l=8u ng=26 as=7.54p ad=7.54p ps=56.6u pd=56.6u
+xs_offset sum_low vdd offset_drain vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
 
 * BINARY SOURCES
 * Each switch is wide enough to leave its source under 20 mV
-xm_bit0 drain0 ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs_bit0 sum b0 drain0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xm_bit1 drain1 ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xs_bit1 sum b1 drain1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xm_bit2 drain2 ibias vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xs_bit2 sum b2 drain2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xm_bit3 drain3 ibias vss vss sg13_lv_nmos w=8u l=2u ng=8 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xs_bit3 sum b3 drain3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm_bit4 drain4 ibias vss vss sg13_lv_nmos w=16u l=2u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
-xs_bit4 sum b4 drain4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm_bit5 drain5 ibias vss vss sg13_lv_nmos w=32u l=2u ng=32 as=9.28p ad=9.28p ps=68.6u pd=68.6u
-xs_bit5 sum b5 drain5 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+xm_bit0 drain0 ref_gate vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xs_bit0 sum_low b0 drain0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xm_bit1 drain1 ref_gate vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xs_bit1 sum_low b1 drain1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xm_bit2 drain2 ref_gate vss vss sg13_lv_nmos w=4u l=8u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xs_bit2 sum_low b2 drain2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xm_bit3 drain3 ref_gate vss vss sg13_lv_nmos w=8u l=8u ng=8 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xs_bit3 sum_low b3 drain3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_bit4 drain4 ref_gate vss vss sg13_lv_nmos w=16u l=8u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
+xs_bit4 sum_low b4 drain4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_bit5 drain5 ref_gate vss vss sg13_lv_nmos w=32u l=8u ng=32 as=9.28p ad=9.28p ps=68.6u pd=68.6u
+xs_bit5 sum_low b5 drain5 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
+
+* SUM CASCODE
+* Eight times the reference cascode, so it stays saturated at the top code with the sum
+* node low at ss_hot
+xm_sum_cascode sum ibias sum_low vss sg13_lv_nmos w=64u l=1u ng=32 as=18.6p ad=18.6p ps=129u pd=129u
 
 * PMOS MIRROR
-* The DAC sum (64 units, 40 uA at code 30) is mirrored up by 11/4 into the master
-xm_pdiode sum sum vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.64p ad=4.64p ps=34.6u pd=34.6u
-xm_pmaster vtail sum vdd vdd sg13_lv_pmos w=44u l=1u ng=12 as=12.76p ad=12.76p ps=90.4u pd=90.4u
+* A wide-swing cascode mirror, so the diode and the master copy see the same drain voltage
+* at every supply. Without it the ratio moved 9 percent from 1.08 to 1.32 V.
+xm_pdiode diode_drain sum vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=18.6p ad=18.6p ps=129u pd=129u
+xm_pdiode_cascode sum pcascode diode_drain vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=18.6p ad=18.6p ps=129u pd=129u
+xm_pmaster master_drain sum vdd vdd sg13_lv_pmos w={64u*ratio} l=2u ng={16*ratio}
++ as={18.6p*ratio} ad={18.6p*ratio} ps={129u*ratio} pd={129u*ratio}
+xm_pmaster_cascode vtail pcascode master_drain vdd sg13_lv_pmos w={64u*ratio} l=0.5u ng={16*ratio}
++ as={18.6p*ratio} ad={18.6p*ratio} ps={129u*ratio} pd={129u*ratio}
+
+* PMOS CASCODE BIAS
+* A narrow diode at a tenth of the mirror's width per current sits one overdrive lower, which
+* keeps the mirror devices just saturated. Four units feed it.
+xm_pbias pcascode pcascode vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_pbias_source pcascode ref_gate vss vss sg13_lv_nmos w=4u l=8u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * MASTER DIODE
 * Four k=1 tails, so every tail mirrors it by k/4. One tail alone left vtail so soft that
 * the outputs' common mode coupled back through it, and the common-mode loop kept 22 degrees.
-xm_master vtail vtail vss vss sg13_lv_nmos w=80u l=1u ng=32 as=23.2p ad=23.2p ps=168u pd=168u
+xm_master vtail vtail vss vss sg13_lv_nmos w=320u l=2u ng=128 as=92.8p ad=92.8p ps=641u pd=641u
 
 * CASCODE BIAS
-* A copy of the input pair follows vcm at the side current, so cascode_source sits where the
-* pairs' sources sit at every corner and code. The shift diode adds the cascode's V_GS and
-* the pair's drain margin. Its current comes back through an extra eighth of a tail, so the
-* follower carries exactly the side current.
-xm_follower vdd vcm cascode_source vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.6u pd=34.6u
-xm_follow_tail cascode_source vtail vss vss sg13_lv_nmos w=20u l=1u ng=8 as=5.8p ad=5.8p ps=42.3u pd=42.3u
-xm_shift_tail cascode_source vtail vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.73p ad=0.73p ps=5.58u pd=5.58u
-xm_shift vcasc vcasc cascode_source vss sg13_lv_nmos w=0.5u l=3u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xm_pshift vcasc sum vdd vdd sg13_lv_pmos w=1.4u l=1u ng=1 as=0.41p ad=0.41p ps=3.38u pd=3.38u
+* A copy of the input pair follows vcm at the side current, so replica_source sits where the
+* pairs' sources sit at every corner and code. Two equal resistors put stack_middle halfway
+* between vcm and that source, and a cascode copy at the cascode's density lifts it by the
+* cascode's V_GS. The pair's V_DS is then half its V_GS plus the copy's current in half a
+* resistor, about 25 mV, so the split follows the pair's V_GS over temperature and code.
+xm_follower vdd vcm replica_source vss sg13_lv_nmos w={w_follow} l={l_follow} ng=2
++ as={w_follow*0.29u} ad={w_follow*0.29u} ps={2*w_follow + 0.58u} pd={2*w_follow + 0.58u}
+xm_follow_tail replica_source vtail vss vss sg13_lv_nmos w=80u l=2u ng=32 as=23.2p ad=23.2p ps=161u pd=161u
+xr_stack_top vcm stack_middle vss rhigh w=0.5u l={l_split}
+xr_stack_bottom stack_middle replica_source vss rhigh w=0.5u l={l_split}
+xm_cascode_copy vcasc vcasc stack_middle vss sg13_lv_nmos w=0.5u l={l_copy} ng=1
++ as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xm_pshift vcasc sum vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* LOAD BIAS
+* A copy of the OTA's fixed load carries three quarters of a unit tail, so every fixed load
+* takes three quarters of its side current and the trim load the rest. The tail sits under
+* a pair copy, so its drain sees the pairs' source voltage. The tails run near weak inversion,
+* where a few hundred millivolts of drain difference moved the current by a quarter.
+xm_load_diode vload vload vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={max(1, floor(w_load/5u + 0.5))}
++ as={w_load*0.29u} ad={w_load*0.29u} ps={2*w_load + 0.58u} pd={2*w_load + 0.58u}
+xm_load_pair vload vcm load_source vss sg13_lv_nmos w={0.75*w_follow} l={l_follow} ng=2
++ as={0.75*w_follow*0.29u} ad={0.75*w_follow*0.29u} ps={1.5*w_follow + 0.58u} pd={1.5*w_follow + 0.58u}
+xm_load_tail load_source vtail vss vss sg13_lv_nmos w=60u l=2u ng=24 as=17.4p ad=17.4p ps=121u pd=121u
 
 * WIRE LOADS
 xw_sum sum vss cparasitic c=30f
+xw_sum_low sum_low vss cparasitic c=30f
 xw_master vtail vss cparasitic c=20f
-xw_source cascode_source vss cparasitic c=10f
+xw_source replica_source vss cparasitic c=10f
+xw_middle stack_middle vss cparasitic c=5f
+xw_load vload vss cparasitic c=10f
+xw_load_source load_source vss cparasitic c=5f
+xw_pcascode pcascode vss cparasitic c=10f
 
 .ends dac

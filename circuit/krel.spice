@@ -3,7 +3,7 @@
 * The calibration logic sits outside this cell. Its outputs (code, enable, precharge,
 * integrate, strobe) enter through kit standard cells, and the decision leaves through one.
 
-.subckt krel inp inn outp outn vcm vrefp vrefn ibias code0 code1 code2 code3 code4 code5
+.subckt krel inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
 + enable precharge integrate strobe slow vdd vss
 
 * CODE DRIVERS
@@ -22,18 +22,23 @@ xdrv_str strobe_drv strobe vdd vss sg13g2_buf_2
 xdrv_slow slow decision vdd vss sg13g2_buf_1
 
 * BIAS
-xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vdd vss dac
+xbias vdd vss dac_reference buffer_reference bias
+xdac dac_reference b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd vss dac
 
 * FILTER
-xfilter inp inn outp outn vcm vtail vcasc vdd vss filter
+xfilter inp inn v3p v3n vcm vtail vcasc vload vdd vss filter
+
+* OUTPUT BUFFER
+xbuffer v3p v3n outp outn buffer_reference vdd vss buffer
 
 * CALIBRATION
-xreplica vrefp vrefn vcm vtail vcasc enable_drv precharge_drv integrate_drv rep_p rep_n vdd vss replica
+xreplica vrefp vrefn vcm vtail vcasc vload enable_drv precharge_drv integrate_drv rep_p rep_n vdd vss replica w_cap={w_cap_replica}
 xcomp rep_n rep_p strobe_drv decision decision_b vdd vss comparator
 
 * WIRE LOADS
 xw_vtail vtail vss cparasitic c=150f
 xw_vcasc vcasc vss cparasitic c=150f
+xw_vload vload vss cparasitic c=150f
 xw_rep_p rep_p vss cparasitic c=20f
 xw_rep_n rep_n vss cparasitic c=20f
 

@@ -1,17 +1,19 @@
 * Node compensation: cascoded cross-coupled NMOS pair cancelling an inner node's output conductance
 
-* It copies the OTA's input stage (same cascode bias, tail from vtail), so its negative
-* conductance follows the code. k is the sum of the k of the OTAs that drive the node.
+* It copies the OTA's input stage at the pair's density (same cascode bias, tail from vtail),
+* so its negative conductance follows the code and the corner. k is the sum of the k of the
+* OTAs that drive the node, and gain sets the share of their Gm that it cancels.
 
-.subckt negres outp outn vtail vcasc vdd vss k=1 gain=0.62
+.subckt negres outp outn vtail vcasc vdd vss k=1 gain=0.02
 
 * SCALED GEOMETRY
-.param w_cross={max(k*gain*1u, 0.5u)} l_cross={1u*max(k*gain*1u, 0.5u)/(k*gain*1u)}
-.param w_casc={max(k*gain*1u, 0.5u)} l_casc={0.5u*max(k*gain*1u, 0.5u)/(k*gain*1u)}
-.param w_tail={max(k*gain*0.6u, 0.5u)} l_tail={1u*max(k*gain*0.6u, 0.5u)/(k*gain*0.6u)}
+.param unit={k*gain}
+.param w_cross={max(unit*8u, 0.5u)} l_cross={1u*max(unit*8u, 0.5u)/(unit*8u)}
+.param w_casc={max(unit*40u, 0.5u)} l_casc={0.5u*max(unit*40u, 0.5u)/(unit*40u)}
+.param w_tail={max(unit*160u, 0.5u)} l_tail={2u*max(unit*160u, 0.5u)/(unit*160u)}
 
 * CROSS-COUPLED PAIR
-* Same length and density as the OTA's input pair, so its g_m per unit current tracks the pair's
+* Same density as the OTA's input pair, so its g_m per unit current tracks the pair's
 xm_cross_p drain_p outn source vss sg13_lv_nmos w={w_cross} l={l_cross} ng=1
 + as={w_cross*0.29u} ad={w_cross*0.29u} ps={2*w_cross + 0.58u} pd={2*w_cross + 0.58u}
 xm_cross_n drain_n outp source vss sg13_lv_nmos w={w_cross} l={l_cross} ng=1
@@ -25,8 +27,8 @@ xm_casc_n outn vcasc drain_n vss sg13_lv_nmos w={w_casc} l={l_casc} ng=1
 + as={w_casc*0.29u} ad={w_casc*0.29u} ps={2*w_casc + 0.58u} pd={2*w_casc + 0.58u}
 
 * TAIL
-* 0.6 um of the OTA's 20 um tail width per unit k
-xm_tail source vtail vss vss sg13_lv_nmos w={w_tail} l={l_tail} ng=1
+* Two OTA tails' worth of width per unit, one for each side of the pair
+xm_tail source vtail vss vss sg13_lv_nmos w={w_tail} l={l_tail} ng={max(1, floor(w_tail/2.5u + 0.5))}
 + as={w_tail*0.29u} ad={w_tail*0.29u} ps={2*w_tail + 0.58u} pd={2*w_tail + 0.58u}
 
 * WIRE LOADS

@@ -3,7 +3,7 @@
 * ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
 * the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
 
-.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.2105
+.subckt replica vrefp vrefn vcm vtail vcasc vload enable precharge integrate outp outn vdd vss ratio=0.2105 w_cap=51.6u
 
 * DIVIDER GEOMETRY
 .param l_total=70u
@@ -16,23 +16,23 @@ xr_middle tap_p tap_n vss rhigh w=1u l={l_middle}
 xr_bottom tap_n vrefn vss rhigh w=1u l={l_side}
 
 * UNIT OTAS
-xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
-xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
-xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
-xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vdd vss ota k=1
+xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
+xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
+xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
+xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
 
 * NODE COMPENSATION
 xneg outp outn rep_tail vcasc vdd vss negres k=4
 
 * CAPACITORS
-xc_outp1 outp vss cap_cmim w=51.6u l=51.6u
-xc_outp2 outp vss cap_cmim w=51.6u l=51.6u
-xc_outp3 outp vss cap_cmim w=51.6u l=51.6u
-xc_outp4 outp vss cap_cmim w=51.6u l=51.6u
-xc_outn1 outn vss cap_cmim w=51.6u l=51.6u
-xc_outn2 outn vss cap_cmim w=51.6u l=51.6u
-xc_outn3 outn vss cap_cmim w=51.6u l=51.6u
-xc_outn4 outn vss cap_cmim w=51.6u l=51.6u
+xc_outp1 outp vss cap_cmim w={w_cap} l={w_cap}
+xc_outp2 outp vss cap_cmim w={w_cap} l={w_cap}
+xc_outp3 outp vss cap_cmim w={w_cap} l={w_cap}
+xc_outp4 outp vss cap_cmim w={w_cap} l={w_cap}
+xc_outn1 outn vss cap_cmim w={w_cap} l={w_cap}
+xc_outn2 outn vss cap_cmim w={w_cap} l={w_cap}
+xc_outn3 outn vss cap_cmim w={w_cap} l={w_cap}
+xc_outn4 outn vss cap_cmim w={w_cap} l={w_cap}
 
 * CONTROL INVERTERS
 * Each control makes its own complement and a restored copy, so both gates of a switch

@@ -61,10 +61,13 @@ def main():
 
     margins = []
     for code in (0, 63):
-        frequency, values = spicedata.read_wrdata(folder / f"cmfb_code_{code}.txt", 3,
-                                                  complex_values=True)
-        drive = values[0] + values[1]
-        margin, crossing = phase_margin(frequency, drive, values[2])
+        frequency, drive = spicedata.read_wrdata(folder / f"cmfb_drive_code_{code}.txt", 2,
+                                                 complex_values=True)
+        load_frequency, load = spicedata.read_wrdata(folder / f"cmfb_load_code_{code}.txt", 1,
+                                                     complex_values=True)
+        if not np.array_equal(frequency, load_frequency):
+            raise ValueError(f"the drive and load sweeps of code {code} differ in frequency")
+        margin, crossing = phase_margin(frequency, drive[0] + drive[1], load[0])
         figures[f"cmfb_pm_code{code}_deg"] = margin
         figures[f"cmfb_crossing_code{code}_mhz"] = crossing / 1e6
         margins.append(margin)

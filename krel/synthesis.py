@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import sys
@@ -6,24 +7,19 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy import optimize, signal
 
-from krel import measure
-
-# PARASITIC CAPACITANCE PER UNIT K, PER SIDE
-C_OUTPUT_PER_K = 47e-15
-C_INPUT_PER_K = 55e-15
-C_NEGRES_PER_K = 7e-15
+from krel import measure, ngspice
 
 # PROTOTYPE
 ORDER = 5
 RIPPLE_DB = 1.0
 STOPBAND_DB = 55.0
 STOPBAND_EDGE = 1.529     # rad/s, where the prototype reaches its stopband
-DROP_BELOW = 0.01         # gm entries smaller than this are not built
+DROP_BELOW = 0.001        # every coupling of the table is built; only structural zeros are smaller
 
 # SCALING TO SILICON
 F_EDGE = 20e6
-C_NODE = 4e-12            # per side
-C_ADC = 1e-12             # ADC sampler on each output pin, part of C5
+C_NODE = 3e-12            # per side
+REPLICA_UNITS = 4         # unit OTAs and unit capacitors per side in the replica
 CMIM_AREA = 1.5e-3        # F/m^2
 CMIM_PERIMETER = 0.04e-9  # F/m
 GRID = 5e-9
@@ -32,6 +28,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
 CELLS = ["biquad_src.spice", "biquad_mid.spice", "integ_load.spice"]
 SIZES = CIRCUIT / "sizes.spice"
+CHARACTERISATION = ROOT / "build" / "synthesis"
+
+# Instances outside the three cells that load a node. The output buffer sits on V3.
+EXTRA_LOADS = {"v3": ["buffer"]}
 
 STATES = ["v1", "x2", "v2", "x4", "v3"]
 SOURCES = ["vin"] + STATES
@@ -443,22 +443,116 @@ def check_signs(entries, otas):
 
 # CAPACITORS
 
-def parasitic_estimate(otas, negres, wires):
-    """Per-side parasitic capacitance of each integrator node, by part."""
-    estimate = {}
+FIXTURE = """node_capacitance
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.include {circuit}/ota.spice
+.include {circuit}/negres.spice
+.include {circuit}/dac.spice
+.include {circuit}/buffer.spice
+.include {circuit}/replica.spice
+
+* BIAS AT CODE 32
+vdd vdd 0 1.2
+vcm vcm 0 0.8
+vhold hold 0 0.8
+vreference_p vrefp 0 0.95
+vreference_n vrefn 0 0.65
+ibias_dac vdd ibias 10u
+ibias_buffer vdd buffer_bias 10u
+vlow low 0 0
+vhigh high 0 1.2
+xdac ibias low low low low low high vcm vtail vcasc vload vdd 0 dac
+{fixtures}
+.control
+ac lin 1 {frequency} {frequency}
+{prints}
+.endc
+.end
+"""
+
+MEASURE_FREQUENCY = 20e6
+
+
+def fixture_lines(name, instances):
+    """One node driven by a differential AC source at 0.80 V, every other pin held at AC
+    ground, so the source current is the node's own admittance."""
+    lines = [f"* {name.upper()}",
+             f"v{name}_p {name}_p 0 dc 0.8 ac 0.5",
+             f"v{name}_n {name}_n 0 dc 0.8 ac -0.5"]
+    for index, instance in enumerate(instances):
+        label = f"x{name}_{index}"
+        if instance["kind"] == "ota_output":
+            lines.append(f"{label} hold hold {name}_p {name}_n vcm vtail vcasc vload vdd 0 ota "
+                         f"k={instance['k']:.6g}")
+        elif instance["kind"] == "ota_input":
+            lines.append(f"{label} {name}_p {name}_n hold hold vcm vtail vcasc vload vdd 0 ota "
+                         f"k={instance['k']:.6g}")
+        elif instance["kind"] == "ota_both":
+            lines.append(f"{label} {name}_p {name}_n {name}_n {name}_p vcm vtail vcasc vload vdd 0 "
+                         f"ota k={instance['k']:.6g}")
+        elif instance["kind"] == "negres":
+            lines.append(f"{label} {name}_p {name}_n vtail vcasc vdd 0 negres "
+                         f"k={instance['k']:.6g}")
+        elif instance["kind"] == "wire":
+            lines.append(f"{label}_p {name}_p 0 cparasitic c={instance['c']:.6g}")
+            lines.append(f"{label}_n {name}_n 0 cparasitic c={instance['c']:.6g}")
+        elif instance["kind"] == "buffer":
+            lines.append(f"{label} {name}_p {name}_n {label}_out_p {label}_out_n buffer_bias vdd 0 "
+                         f"buffer")
+        elif instance["kind"] == "replica":
+            # Integrating, with unit capacitors of 1 um so that they add almost nothing
+            lines.append(f"{label} vrefp vrefn vcm vtail vcasc vload high low high {name}_p {name}_n "
+                         f"vdd 0 replica w_cap=1u")
+        else:
+            raise SynthesisError(f"unknown instance kind {instance['kind']}")
+    return lines
+
+
+def node_instances(otas, negres, wires):
+    """What each state node carries besides its capacitors."""
+    nodes = {}
     for node in STATES:
         sides = wires.get(node, {"p": 0.0, "n": 0.0})
         if abs(sides["p"] - sides["n"]) > 1e-18:
             raise SynthesisError(f"node {node} has unequal wire loads on its two sides")
-        estimate[node] = {
-            "wire": sides["p"],
-            "outputs": sum(o["k"] for o in otas if o["into"] == node) * C_OUTPUT_PER_K,
-            "inputs": sum(o["k"] for o in otas if o["from"] == node) * C_INPUT_PER_K,
-            "negres": sum(n["k"] for n in negres if n["node"] == node) * C_NEGRES_PER_K,
-            "adc": C_ADC if node == "v3" else 0.0,
-        }
-    return estimate
+        instances = []
+        for ota in otas:
+            if ota["into"] == node and ota["from"] == node:
+                instances.append({"kind": "ota_both", "k": ota["k"]})
+            elif ota["into"] == node:
+                instances.append({"kind": "ota_output", "k": ota["k"]})
+            elif ota["from"] == node:
+                instances.append({"kind": "ota_input", "k": ota["k"]})
+        instances += [{"kind": "negres", "k": n["k"]} for n in negres if n["node"] == node]
+        if sides["p"] > 0:
+            instances.append({"kind": "wire", "c": sides["p"]})
+        instances += [{"kind": kind} for kind in EXTRA_LOADS.get(node, [])]
+        nodes[node] = instances
+    nodes["replica"] = [{"kind": "replica"}]
+    return nodes
 
+
+def measure_capacitance(nodes, folder=CHARACTERISATION):
+    """Per-side capacitance of every node at its operating point, tt, code 32, in F."""
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" \
+        / "ngspice" / "models"
+    fixtures, prints = [], []
+    for name, instances in nodes.items():
+        fixtures += fixture_lines(name, instances)
+        prints.append(f"let c_{name} = imag(-i(v{name}_p)) / (2*pi*{MEASURE_FREQUENCY:g}) / 0.5")
+        prints.append(f"print c_{name}")
+    deck = FIXTURE.format(models=models, circuit=CIRCUIT, fixtures="\n".join(fixtures),
+                          prints="\n".join(prints), frequency=f"{MEASURE_FREQUENCY:g}")
+    log = ngspice.run(deck, folder)
+    found = dict(re.findall(r"^c_(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
+    missing = sorted(set(nodes) - set(found))
+    if missing:
+        raise SynthesisError("no capacitance printed for " + ", ".join(missing))
+    return {name: float(found[name]) for name in nodes}
 
 def cmim_side(capacitance):
     """Side of a square cap_cmim of the given capacitance, on the grid."""
@@ -486,7 +580,7 @@ def sizes_text(entries, sides):
     lines += ["", "* UNIT TRANSCONDUCTANCE",
               f".param f_edge={F_EDGE / 1e6:g}e6", f".param gu_us={gu_us:.3f}",
               f".param c_node={C_NODE:g}", "", "* CAPACITOR SIDES"]
-    lines += [f".param w_cap_{node}={sides[node] * 1e6:.3f}e-6" for node in STATES]
+    lines += [f".param w_cap_{node}={sides[node] * 1e6:.3f}e-6" for node in STATES + ["replica"]]
     return "\n".join(lines) + "\n"
 
 
@@ -546,18 +640,16 @@ def main():
         print("  still in the cells and ignored: " + ", ".join(dropped_present))
 
     # CAPACITORS
-    estimate = parasitic_estimate(otas, negres, wires)
+    nodes = node_instances(otas, negres, wires)
+    parasitic = measure_capacitance(nodes)
     sides = {}
-    print("Node parasitics per side (fF)")
-    print("  node   wire outputs inputs negres    adc  total   cmim  side (um)")
-    for node in STATES:
-        parts = estimate[node]
-        total = sum(parts.values())
-        sides[node] = cmim_side(C_NODE - total)
-        print(f"  {node:>4} " + "".join(f"{parts[p] * 1e15:7.1f}" for p in
-                                        ["wire", "outputs", "inputs", "negres", "adc"])
-              + f"{total * 1e15:7.1f}{cmim_capacitance(sides[node]) * 1e15:7.1f}"
-              f"{sides[node] * 1e6:10.3f}")
+    print("Node capacitance per side at tt, code 32, from the operating point (fF)")
+    print("  node  instances  parasitic   cmim  side (um)")
+    for node in STATES + ["replica"]:
+        units = REPLICA_UNITS if node == "replica" else 1
+        sides[node] = cmim_side(C_NODE - parasitic[node] / units)
+        print(f"  {node:>7} {len(nodes[node]):>6} {parasitic[node] * 1e15:10.1f}"
+              f"{units * cmim_capacitance(sides[node]) * 1e15:9.1f}{sides[node] * 1e6:10.3f}")
 
     SIZES.write_text(sizes_text(entries, sides))
     print(f"Wrote {SIZES.relative_to(ROOT)}")

@@ -1,0 +1,75 @@
+KREL buffer: output buffer from V3 into the ADC sampler at 60 MS/s
+
+.include "$ROOT/bench/adc_sampler.spice"
+
+* TIMELINE
+* The tone starts at zero phase, and 30 clock periods fit exactly in one period of the tone.
+* After 200 ns of settling the record holds three tone periods, 90 samples. The amplitude is
+* the differential peak, so 50 mV gives 100 mVpp.
+.param f_tone=2e6 amplitude=50m f_clock=60e6 t_settle=200n t_stop=1.7u
+.param period={1/f_clock}
+.csparam supply = {vdd}
+.csparam settle = {t_settle}
+.csparam stop = {t_stop}
+
+* SUPPLIES
+* The sampler and its clock buffer have their own supply, so vdd_buffer carries the buffer alone
+vdd_buffer vdd 0 {vdd}
+vdd_adc vdd_sampler 0 {vdd}
+
+* BIAS
+* An ideal 10 uA stands in for the constant-gm bias block, which is not built yet
+ibias_source vdd ibias 10u
+
+* SIGNAL THROUGH NODE V3
+* V3 is about 4.3 kohm (its 234 uS termination) and 4 pF per side. The resistors are noiseless,
+* so .noise reads the buffer's own output noise with the input shorted.
+vsignal_p source_p 0 dc 0.8 ac 0.5 sin(0.8 {amplitude/2} {f_tone})
+vsignal_n source_n 0 dc 0.8 ac -0.5 sin(0.8 {-amplitude/2} {f_tone})
+rsource_p source_p v3p 4.3k noisy=0
+rsource_n source_n v3n 4.3k noisy=0
+xc_v3p v3p 0 cap_cmim w=51.6u l=51.6u
+xc_v3n v3n 0 cap_cmim w=51.6u l=51.6u
+vsense_p v3p inp 0
+vsense_n v3n inn 0
+
+* SAMPLING CLOCK
+* The clock starts high, so the operating point, .ac and .noise see the sampler tracking
+vclock clock_source 0 pulse({vdd} 0 {period/2} 100p 100p {period/2 - 100p} {period})
+rclock clock_source clock_in 50
+xclock_buffer track clock_in vdd_sampler 0 sg13g2_buf_2
+
+* DEVICE AND LOAD
+xbuffer inp inn outp outn ibias vdd 0 buffer
+xsampler outp outn track vdd_sampler 0 adc_sampler
+
+.control
+* OUTPUT COMMON MODE
+op
+let buffer_output_cm_v = (v(outp) + v(outn)) / 2
+print buffer_output_cm_v
+
+* GAIN AND INPUT CAPACITANCE AT 1 MHZ
+ac lin 1 1meg 1meg
+let buffer_gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let buffer_input_cap_ff = 1e15 * imag(i(vsense_p) / v(inp)) / (2 * pi * 1e6)
+print buffer_gain_db buffer_input_cap_ff
+destroy
+
+* NOISE
+* ngspice has no periodic noise analysis, so this is the tracking sampler held still
+noise v(outp, outn) vsignal_p dec 20 10 25meg
+setplot noise1
+wrdata buffer_noise.txt onoise_spectrum
+destroy noise1 noise2
+
+* TONE
+save v(xsampler.cap_p) v(xsampler.cap_n) v(xsampler.sample) v(xsampler.reset) i(vdd_buffer)
+tran 10p $&stop 0 50p
+meas tran supply_current avg i(vdd_buffer) from=$&settle to=$&stop
+let buffer_power_uw = -1e6 * supply * supply_current
+print buffer_power_uw
+let sampled = v(xsampler.cap_p) - v(xsampler.cap_n)
+wrdata buffer_samples.txt sampled v(xsampler.sample) v(xsampler.reset)
+.endc
+.end
