@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -10,10 +11,12 @@ from krel import measure, ngspice, spicedata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 40e-9
-RELEASE = 210e-9          # rst_n rises between two clock edges
+RAMP = 100e-9             # supply ramp from zero, so the bias block starts as on silicon
+RELEASE = 1210e-9         # rst_n rises between two clock edges, once the bias block has settled
 LOCK_LIMIT_CYCLES = 64
 REFERENCE_OHMS = 100      # largest vrefp/vrefn source impedance that the datasheet allows
 MIDDLE_CODE = 32
+MINIMUM_REFERENCE = 2e-6   # A; the bias block gives 8 to 15 uA when it runs
 
 # COMMON PARTS
 INCLUDES = """.include "{header}"
@@ -22,7 +25,7 @@ INCLUDES = """.include "{header}"
 .include "{root}/circuit/krel.spice"
 """
 
-SUPPLIES = """vsupply supply 0 {vdd}
+SUPPLIES = """{supply}
 rsupply supply vdd 0.2
 vcm_source vcm_ref 0 0.8
 rcm vcm_ref vcm 1k
@@ -64,6 +67,10 @@ wrdata lock.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(
 
 RESPONSE = """calibrate_response_{name}
 {includes}{supplies}
+* The bias block also has a state with no current, so its operating point is guided
+.nodeset v(xdut.xbias.pmos_gate)={pmos_gate} v(xdut.xbias.cascode_gate)=0.65
++ v(xdut.xbias.unit_gate)=0.3 v(xdut.xbias.start_gate)=0
+
 * DIFFERENTIAL INPUT
 vin_p in_p_source 0 dc 0.8 ac 0.5
 rin_p in_p_source inp 50
@@ -82,7 +89,8 @@ xdut inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
 
 .control
 op
-print v(outp) v(outn)
+let bias_reference = @n.xdut.xdac.xm_ref.nsg13_lv_nmos[ids]
+print bias_reference
 ac dec 200 10k 1g
 let response = v(outp) - v(outn)
 wrdata response_{name}.txt response
@@ -110,15 +118,17 @@ def environment():
     }
 
 
-def common(env):
+def common(env, ramp=False):
     includes = INCLUDES.format(header=env["header"], netlist=env["netlist"], root=ROOT)
-    supplies = SUPPLIES.format(vdd=env["vdd"], reference_ohms=REFERENCE_OHMS)
+    supply = (f"vsupply supply 0 pwl(0 0 {RAMP} {env['vdd']})" if ramp
+              else f"vsupply supply 0 {env['vdd']}")
+    supplies = SUPPLIES.format(supply=supply, reference_ohms=REFERENCE_OHMS)
     return includes, supplies
 
 
 # POWER-UP CALIBRATION
 def calibrate(env):
-    includes, supplies = common(env)
+    includes, supplies = common(env, ramp=True)
     stop = RELEASE + (LOCK_LIMIT_CYCLES + 6) * CLOCK_PERIOD
     deck = TRANSIENT.format(includes=includes, supplies=supplies, root=ROOT, vdd=env["vdd"],
                             release=RELEASE, release_end=RELEASE + 1e-9, stop=stop)
@@ -138,9 +148,12 @@ def response(env, code, name, with_noise):
         f"vcode{bit} code{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)
     )
     deck = RESPONSE.format(name=name, includes=includes, supplies=supplies,
-                           code_sources=sources,
+                           code_sources=sources, pmos_gate=f"{env['vdd'] - 0.5:.3f}",
                            noise=NOISE.format(name=name) if with_noise else "")
-    ngspice.run(deck, env["folder"])
+    log = ngspice.run(deck, env["folder"])
+    running = re.search(r"^bias_reference\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not running or float(running.group(1)) < MINIMUM_REFERENCE:
+        raise ngspice.SimulationError(f"response {name}: the bias block is not running")
     frequency, values = spicedata.read_wrdata(env["folder"] / f"response_{name}.txt", 1,
                                               complex_values=True)
     result = {"frequency": frequency, "response": values[0]}

@@ -1,14 +1,14 @@
 * Tail-current DAC: fixed offset plus six binary-weighted sources, master diode and stack bias
 
-* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/26, so the first step stays under 2 percent of Gm.
+* I_side = I0 + code*Ilsb with Ilsb/I0 = 1/28, so the first step stays under 2 percent of Gm.
 * The unit source is 1 um / 8 um and carries ibias/16. The master diode is four k=1 tails.
 
-.subckt dac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd vss l_split=30u l_copy=0.5u
+.subckt dac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd vss
 + w_load=128u l_load=4u w_follow=8u l_follow=1u
 
 * MIRROR RATIO
-* The master takes five times the DAC sum, about 34 uA per unit tail at code 32
-.param ratio=5
+* The master takes six times the DAC sum, about 40 uA per unit tail at code 32
+.param ratio=6
 
 * REFERENCE
 * Sixteen units take the reference from the bias block. 8 um keeps the units in moderate
@@ -18,8 +18,8 @@ xm_ref_cascode ibias ibias ref_gate vss sg13_lv_nmos w=8u l=1u ng=4 as=2.32p ad=
 xm_ref ref_gate ref_gate vss vss sg13_lv_nmos w=16u l=8u ng=16 as=4.64p ad=4.64p ps=34.6u pd=34.6u
 
 * OFFSET SOURCE
-* 26 units, always on, behind a switch that matches the binary branches
-xm_offset offset_drain ref_gate vss vss sg13_lv_nmos w=26u l=8u ng=26 as=7.54p ad=7.54p ps=56.6u pd=56.6u
+* 28 units, always on, behind a switch that matches the binary branches
+xm_offset offset_drain ref_gate vss vss sg13_lv_nmos w=28u l=8u ng=28 as=8.12p ad=8.12p ps=60.6u pd=60.6u
 xs_offset sum_low vdd offset_drain vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u
 
 * BINARY SOURCES
@@ -61,22 +61,23 @@ xm_pbias_source pcascode ref_gate vss vss sg13_lv_nmos w=4u l=8u ng=4 as=1.16p a
 * MASTER DIODE
 * Four k=1 tails, so every tail mirrors it by k/4. One tail alone left vtail so soft that
 * the outputs' common mode coupled back through it, and the common-mode loop kept 22 degrees.
-xm_master vtail vtail vss vss sg13_lv_nmos w=320u l=2u ng=128 as=92.8p ad=92.8p ps=641u pd=641u
+xm_master vtail vtail vss vss sg13_lv_nmos w=160u l=1u ng=64 as=46.4p ad=46.4p ps=321u pd=321u
 
 * CASCODE BIAS
 * A copy of the input pair follows vcm at the side current, so replica_source sits where the
-* pairs' sources sit at every corner and code. Two equal resistors put stack_middle halfway
-* between vcm and that source, and a cascode copy at the cascode's density lifts it by the
-* cascode's V_GS. The pair's V_DS is then half its V_GS plus the copy's current in half a
-* resistor, about 25 mV, so the split follows the pair's V_GS over temperature and code.
+* pairs' sources sit at every corner and code. The shift diode on it carries a quarter of the
+* side current and sets the cascode gate. The pair's V_DS is then the shift's V_GS less the
+* cascode's, which grows with the overdrive as the pair's own saturation voltage does. A
+* divider from vcm that split the pair's V_GS in half tracked better at ff_hot, but its
+* microamp branch left vcasc with a 240 ns time constant, and the first search bit after
+* wake-up integrated with the cascodes still out of saturation.
 xm_follower vdd vcm replica_source vss sg13_lv_nmos w={w_follow} l={l_follow} ng=2
 + as={w_follow*0.29u} ad={w_follow*0.29u} ps={2*w_follow + 0.58u} pd={2*w_follow + 0.58u}
-xm_follow_tail replica_source vtail vss vss sg13_lv_nmos w=80u l=2u ng=32 as=23.2p ad=23.2p ps=161u pd=161u
-xr_stack_top vcm stack_middle vss rhigh w=0.5u l={l_split}
-xr_stack_bottom stack_middle replica_source vss rhigh w=0.5u l={l_split}
-xm_cascode_copy vcasc vcasc stack_middle vss sg13_lv_nmos w=0.5u l={l_copy} ng=1
-+ as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xm_pshift vcasc sum vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm_follow_tail replica_source vtail vss vss sg13_lv_nmos w=40u l=1u ng=16 as=11.6p ad=11.6p ps=80.6u pd=80.6u
+xm_shift_tail replica_source vtail vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.9p ad=2.9p ps=20.6u pd=20.6u
+xm_shift vcasc vcasc replica_source vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm_pshift vcasc sum vdd vdd sg13_lv_pmos w={4u*ratio} l=2u ng={ratio} as={1.16p*ratio} ad={1.16p*ratio}
++ ps={8.6u*ratio} pd={8.6u*ratio}
 
 * LOAD BIAS
 * A copy of the OTA's fixed load carries three quarters of a unit tail, so every fixed load
@@ -87,14 +88,13 @@ xm_load_diode vload vload vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={max(1, 
 + as={w_load*0.29u} ad={w_load*0.29u} ps={2*w_load + 0.58u} pd={2*w_load + 0.58u}
 xm_load_pair vload vcm load_source vss sg13_lv_nmos w={0.75*w_follow} l={l_follow} ng=2
 + as={0.75*w_follow*0.29u} ad={0.75*w_follow*0.29u} ps={1.5*w_follow + 0.58u} pd={1.5*w_follow + 0.58u}
-xm_load_tail load_source vtail vss vss sg13_lv_nmos w=60u l=2u ng=24 as=17.4p ad=17.4p ps=121u pd=121u
+xm_load_tail load_source vtail vss vss sg13_lv_nmos w=30u l=1u ng=12 as=8.7p ad=8.7p ps=60.6u pd=60.6u
 
 * WIRE LOADS
 xw_sum sum vss cparasitic c=30f
 xw_sum_low sum_low vss cparasitic c=30f
 xw_master vtail vss cparasitic c=20f
 xw_source replica_source vss cparasitic c=10f
-xw_middle stack_middle vss cparasitic c=5f
 xw_load vload vss cparasitic c=10f
 xw_load_source load_source vss cparasitic c=5f
 xw_pcascode pcascode vss cparasitic c=10f

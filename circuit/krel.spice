@@ -32,7 +32,7 @@ xfilter inp inn v3p v3n vcm vtail vcasc vload vdd vss filter
 xbuffer v3p v3n outp outn buffer_reference vdd vss buffer
 
 * CALIBRATION
-xreplica vrefp vrefn vcm vtail vcasc vload enable_drv precharge_drv integrate_drv rep_p rep_n vdd vss replica w_cap={w_cap_replica}
+xreplica vrefp vrefn vcm vtail vcasc enable_drv precharge_drv integrate_drv rep_p rep_n vdd vss replica w_cap={w_cap_replica}
 xcomp rep_n rep_p strobe_drv decision decision_b vdd vss comparator
 
 * WIRE LOADS

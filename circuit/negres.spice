@@ -4,13 +4,13 @@
 * so its negative conductance follows the code and the corner. k is the sum of the k of the
 * OTAs that drive the node, and gain sets the share of their Gm that it cancels.
 
-.subckt negres outp outn vtail vcasc vdd vss k=1 gain=0.02
+.subckt negres outp outn vtail vcasc vdd vss k=1 gain=0.006
 
 * SCALED GEOMETRY
 .param unit={k*gain}
 .param w_cross={max(unit*8u, 0.5u)} l_cross={1u*max(unit*8u, 0.5u)/(unit*8u)}
 .param w_casc={max(unit*40u, 0.5u)} l_casc={0.5u*max(unit*40u, 0.5u)/(unit*40u)}
-.param w_tail={max(unit*160u, 0.5u)} l_tail={2u*max(unit*160u, 0.5u)/(unit*160u)}
+.param w_tail={max(unit*80u, 0.5u)} l_tail={1u*max(unit*80u, 0.5u)/(unit*80u)}
 
 * CROSS-COUPLED PAIR
 * Same density as the OTA's input pair, so its g_m per unit current tracks the pair's

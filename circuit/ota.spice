@@ -8,11 +8,11 @@
 * SCALED GEOMETRY
 .param w_pair={max(k*wpu, 0.5u)} l_pair={lpu*max(k*wpu, 0.5u)/(k*wpu)}
 .param w_casc={max(k*wcu, 0.5u)} l_casc={0.5u*max(k*wcu, 0.5u)/(k*wcu)}
-.param w_tail={max(k*80u, 0.5u)} l_tail={2u*max(k*80u, 0.5u)/(k*80u)}
+.param w_tail={max(k*40u, 0.5u)} l_tail={1u*max(k*40u, 0.5u)/(k*40u)}
 .param w_load={max(k*wlu, 0.5u)} l_load={llu*max(k*wlu, 0.5u)/(k*wlu)}
 .param w_trim={max(k*wtu, 0.5u)} l_trim={ltu*max(k*wtu, 0.5u)/(k*wtu)}
 .param w_sense={max(k*1u, 0.5u)}
-.param w_cmtail={max(k*10u, 0.5u)} l_cmtail={2u*max(k*10u, 0.5u)/(k*10u)}
+.param w_cmtail={max(k*5u, 0.5u)} l_cmtail={1u*max(k*5u, 0.5u)/(k*5u)}
 .param w_cmdiode={max(k*wtu/2, 0.5u)} l_cmdiode={ltu*max(k*wtu/2, 0.5u)/(k*wtu/2)}
 .param l_degen={ldu/max(k, 0.05)}
 
@@ -76,7 +76,7 @@ xm_cmtail_n cm_source_n vtail vss vss sg13_lv_nmos w={w_cmtail} l={l_cmtail} ng=
 
 * CMFB DIODE
 * Half a trim load at the same density, since it carries an eighth of the side current
-xm_cmdiode cmfb cmfb vdd vdd sg13_lv_pmos w={w_cmdiode} l={l_cmdiode} ng=1
+xm_cmdiode cmfb cmfb vdd vdd sg13_lv_pmos w={w_cmdiode} l={l_cmdiode} ng={max(1, floor(w_cmdiode/5u + 0.5))}
 + as={w_cmdiode*0.29u} ad={w_cmdiode*0.29u} ps={2*w_cmdiode + 0.58u} pd={2*w_cmdiode + 0.58u}
 
 * WIRE LOADS

@@ -3,7 +3,7 @@
 * ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
 * the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
 
-.subckt replica vrefp vrefn vcm vtail vcasc vload enable precharge integrate outp outn vdd vss ratio=0.2105 w_cap=51.6u
+.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1757 w_cap=51.6u
 
 * DIVIDER GEOMETRY
 .param l_total=70u
@@ -16,10 +16,22 @@ xr_middle tap_p tap_n vss rhigh w=1u l={l_middle}
 xr_bottom tap_n vrefn vss rhigh w=1u l={l_side}
 
 * UNIT OTAS
-xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
-xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
-xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
-xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vload vdd vss ota k=1
+* The outputs start each integration 150 mV apart from 0.80 V, so the loads and trim loads run
+* at a third of the filter's density. The loads are 1 um long, since the filter's 4 um gates
+* put about 100 pF on the replica's load line, which then settled slower than a search bit.
+* Only the pair, cascode and tails set Gm.
+xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
+xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
+xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
+xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
+
+* LOAD BIAS
+* Like the DAC's load bias at a third of its density, on the switched tail line, so it stops
+* with the replica
+xm_load_diode vload_replica vload_replica vdd vdd sg13_lv_pmos w=96u l=1u ng=19
++ as=27.8p ad=27.8p ps=193u pd=193u
+xm_load_pair vload_replica vcm load_source vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=12.6u pd=12.6u
+xm_load_tail load_source rep_tail vss vss sg13_lv_nmos w=30u l=1u ng=12 as=8.7p ad=8.7p ps=60.6u pd=60.6u
 
 * NODE COMPENSATION
 xneg outp outn rep_tail vcasc vdd vss negres k=4
@@ -87,6 +99,7 @@ xw_int_n int_n vss cparasitic c=30f
 xw_tap_p tap_p vss cparasitic c=20f
 xw_tap_n tap_n vss cparasitic c=20f
 xw_rep_tail rep_tail vss cparasitic c=30f
+xw_vload_replica vload_replica vss cparasitic c=20f
 xw_enable_b enable_b vss cparasitic c=5f
 xw_enable_on enable_on vss cparasitic c=5f
 xw_precharge_b precharge_b vss cparasitic c=20f

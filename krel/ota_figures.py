@@ -7,7 +7,7 @@ import numpy as np
 from krel import spicedata, synthesis
 
 GU = np.pi * synthesis.F_EDGE * synthesis.C_NODE   # differential Gm of a k=1 OTA at the edge
-OFFSET_UNITS = 34          # DAC offset in LSB units
+OFFSET_UNITS = 28          # DAC offset in LSB units
 CAP_NOMINAL = 4.002e-12    # unit cmim at the typical capacitor corner
 
 

@@ -505,7 +505,7 @@ def fixture_lines(name, instances):
                          f"buffer")
         elif instance["kind"] == "replica":
             # Integrating, with unit capacitors of 1 um so that they add almost nothing
-            lines.append(f"{label} vrefp vrefn vcm vtail vcasc vload high low high {name}_p {name}_n "
+            lines.append(f"{label} vrefp vrefn vcm vtail vcasc high low high {name}_p {name}_n "
                          f"vdd 0 replica w_cap=1u")
         else:
             raise SynthesisError(f"unknown instance kind {instance['kind']}")

@@ -1,7 +1,7 @@
 // Successive-approximation sequencer of the KREL calibration loop.
 module krel_cal #(
   parameter int WAKE_CYCLES  = 8,
-  parameter int FINAL_CYCLES = 8
+  parameter int FINAL_CYCLES = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
