@@ -3,6 +3,8 @@ KREL middle biquad alone: resonance of the V2 and x4 loop against a unit integra
 .include "$ROOT/circuit/sizes.spice"
 .include "$ROOT/circuit/ota.spice"
 .include "$ROOT/circuit/dac.spice"
+.include "$ROOT/circuit/negres.spice"
+.include "$ROOT/circuit/replica.spice"
 .csparam k_product = {k_v2_x4*k_x4_v2}
 
 * BIAS AT CODE 30, THE TYPICAL LOCK CODE
@@ -27,15 +29,31 @@ itank_p 0 v2p dc 0 ac 0.5
 itank_n 0 v2n dc 0 ac -0.5
 
 * UNIT INTEGRATOR
-* One k=1 OTA into one 4 pF cmim per side, the replica's unit. Its gain crosses 1 at f_unit.
+* One of the replica's unit OTAs, with its loads and its own load bias, into one replica unit
+* cmim per side, whose side is 3 pF less a quarter of the replica's measured parasitics.
+* Its gain crosses 1 at f_unit.
+xunit_load_diode unit_vload unit_vload vdd vdd sg13_lv_pmos w=96u l=1u ng=19
++ as=27.8p ad=27.8p ps=193u pd=193u
+xunit_load_pair unit_vload vcm unit_load_source 0 sg13_lv_nmos w=6u l=1u ng=2
++ as=1.74p ad=1.74p ps=12.6u pd=12.6u
+xunit_load_tail unit_load_source vtail 0 0 sg13_lv_nmos w=30u l=1u ng=12
++ as=8.7p ad=8.7p ps=60.6u pd=60.6u
 vunit_p unit_inp 0 dc 0.8 ac 0.5
 vunit_n unit_inn 0 dc 0.8 ac -0.5
-xunit unit_inp unit_inn unit_outp unit_outn vcm vtail vcasc vload vdd 0 ota k=1
-xcap_p unit_outp 0 cap_cmim w=51.6u l=51.6u
-xcap_n unit_outn 0 cap_cmim w=51.6u l=51.6u
+xunit unit_inp unit_inn unit_outp unit_outn vcm vtail vcasc unit_vload vdd 0 ota k=1
++ wlu=96u llu=1u wtu=48u
+xcap_p unit_outp 0 cap_cmim w={w_cap_replica} l={w_cap_replica}
+xcap_n unit_outn 0 cap_cmim w={w_cap_replica} l={w_cap_replica}
+
+* WHOLE REPLICA
+* Integrating, switches closed and precharge open. It carries its switches' and wires' share of
+* parasitics, which the lone unit lacks, so replica_error_pct is printed beside the row's figure.
+vref_p refp 0 dc 0.8 ac 0.5
+vref_n refn 0 dc 0.8 ac -0.5
+xreplica refp refn vcm vtail vcasc vdd 0 vdd rep_p rep_n vdd 0 replica w_cap={w_cap_replica}
 
 .control
-save v2p v2n unit_outp unit_outn
+save v2p v2n unit_outp unit_outn rep_p rep_n xreplica.tap_p xreplica.tap_n
 
 * COARSE SWEEP
 ac lin 2000 1meg 60meg
@@ -47,6 +65,11 @@ meas ac f_coarse_hz when slope_coarse=0 fall=1
 let f_low = 0.97*f_coarse_hz
 let f_high = 1.03*f_coarse_hz
 set f_unit = "$&f_unit_hz"
+let replica_gain = mag(v(rep_p) - v(rep_n))/mag(v(xreplica.tap_p) - v(xreplica.tap_n))
+meas ac f_replica_hz when replica_gain=1 fall=1
+set f_replica = "$&f_replica_hz"
+let f_replica_mhz = f_replica_hz/1e6
+echo "f_replica_mhz = $&f_replica_mhz"
 
 * FINE SWEEP AROUND THE PEAK
 ac lin 2001 $&f_low $&f_high
@@ -59,6 +82,8 @@ let f_unit_mhz = $f_unit/1e6
 let f_resonance_mhz = f_resonance_hz/1e6
 echo "f_unit_mhz = $&f_unit_mhz"
 echo "f_resonance_mhz = $&f_resonance_mhz"
+let replica_error = 100*(f_resonance_hz/($f_replica*sqrt(k_product)) - 1)
 echo "resonance_error_pct = $&error"
+echo "replica_error_pct = $&replica_error"
 .endc
 .end

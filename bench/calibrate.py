@@ -16,6 +16,8 @@ RELEASE = 1210e-9         # rst_n rises between two clock edges, once the bias b
 LOCK_LIMIT_CYCLES = 64
 REFERENCE_OHMS = 100      # largest vrefp/vrefn source impedance that the datasheet allows
 MIDDLE_CODE = 32
+TARGET_EDGE = 20e6
+PROTOTYPE_ZEROS = (1.589, 2.387)   # transmission zeros in units of the edge
 MINIMUM_REFERENCE = 2e-6   # A; the bias block gives 8 to 15 uA when it runs
 
 # COMMON PARTS
@@ -171,11 +173,23 @@ def main():
 
     held = response(env, code, "locked", with_noise=True)
     frequency, values = held["frequency"], held["response"]
-    print(f"edge_mhz = {measure.passband_edge(frequency, values) / 1e6:.4f}")
+    edge = measure.passband_edge(frequency, values)
+    print(f"edge_mhz = {edge / 1e6:.4f}")
+    print(f"edge_error_pct = {100 * (edge / TARGET_EDGE - 1):.3f}")
     print(f"ripple_db = {measure.ripple_db(frequency, values):.4f}")
     print(f"stop_atten_db = {measure.stopband_attenuation_db(frequency, values):.3f}")
+    for index, zero in enumerate(PROTOTYPE_ZEROS, start=1):
+        depth = measure.notch_depth_db(frequency, values, zero * edge)
+        print(f"notch{index}_db = {depth:.3f}")
     print(f"dc_gain_db = {measure.dc_gain_db(frequency, values):.3f}")
     print(f"noise_uvrms = {held['noise_uvrms']:.2f}")
+
+    # STEP AT THE LOCKED CODE
+    # The search rounds to the nearest code, so its quantisation error is half of this step.
+    neighbour = code + 1 if code < 63 else code - 1
+    beside = response(env, neighbour, "neighbour", with_noise=False)
+    step = measure.passband_edge(beside["frequency"], beside["response"]) / edge - 1
+    print(f"lock_step_pct = {100 * abs(step):.3f}")
 
     middle = response(env, MIDDLE_CODE, "middle", with_noise=False)
     edge = measure.passband_edge(middle["frequency"], middle["response"])

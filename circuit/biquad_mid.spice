@@ -28,9 +28,11 @@ xc_x4n x4n_lead vss cap_cmim w={w_cap_x4} l={w_cap_x4}
 xr_x4n x4n x4n_lead vss rppd w=10u l=1.3u
 
 * WIRE LOADS
-xw_v2p v2p vss cparasitic c=40f
-xw_v2n v2n vss cparasitic c=40f
-xw_x4p x4p vss cparasitic c=25f
-xw_x4n x4n vss cparasitic c=25f
+* From the extracted layout (signoff run signoff/krel_biquad.toml with 40f and 25f here), the
+* mean of the two sides, with each p to n coupling counted twice
+xw_v2p v2p vss cparasitic c=231f
+xw_v2n v2n vss cparasitic c=231f
+xw_x4p x4p vss cparasitic c=174f
+xw_x4n x4n vss cparasitic c=174f
 
 .ends biquad_mid

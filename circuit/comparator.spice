@@ -6,27 +6,32 @@
 .subckt comparator inp inn clk outp outn vdd vss
 
 * INPUT PAIR
-* 24 um x 1 um per side puts the pair alone at sigma 1.1 mV, from the kit mismatch model
-xm_in_p drain_p inp tail vss sg13_lv_nmos w=24u l=1u ng=4
-+ as=6.96p ad=6.96p ps=48.58u pd=48.58u
-xm_in_n drain_n inn tail vss sg13_lv_nmos w=24u l=1u ng=4
-+ as=6.96p ad=6.96p ps=48.58u pd=48.58u
+* 48 um x 1.2 um per side puts the pair alone at sigma 0.73 mV, from the kit's 3.9 mV um.
+* 20 fingers of 2.4 um.
+xm_in_p drain_p inp tail vss sg13_lv_nmos w=48u l=1.2u ng=20
++ as=13.92p ad=13.92p ps=96.58u pd=96.58u
+xm_in_n drain_n inn tail vss sg13_lv_nmos w=48u l=1.2u ng=20
++ as=13.92p ad=13.92p ps=96.58u pd=96.58u
 
 * CLOCKED TAIL
-* Minimum length for a fast turn-on, wide enough to pull the tail down within the first 100 ps
-xm_tail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-+ as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* A weak tail of one square keeps the wide pair near weak inversion, so that its drains fall
+* slowly and carry a larger share of the input before the latch NMOS turn on. A 2 um x 0.5 um
+* tail left the latch NMOS at 0.36 of their threshold mismatch at the input, this one at 0.19.
+xm_tail tail clk vss vss sg13_lv_nmos w=1u l=1u ng=1
++ as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * CROSS-COUPLED INVERTERS
-* Half-micron lengths trade latch offset against regeneration. With 1 um the PMOS regenerate
-* too late at tt and ff, both nodes fall together and the SR latch loses the decision.
-xm_latch_n_p latch_p latch_n drain_p vss sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm_latch_n_n latch_n latch_p drain_n vss sg13_lv_nmos w=2u l=0.5u ng=1
-+ as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xm_latch_p_p latch_p latch_n vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* The latch NMOS dominate what remains after the pair. At 8 um x 1 um they add 0.37 mV of sigma
+* at the input. The PMOS regenerate after the latch nodes have split, and a 10 mV shift of one
+* PMOS moves the offset by only 0.12 mV, so 4 um x 1 um is enough. The weak tail lets the
+* latch nodes fall slowly, which gives the 1 um PMOS time to regenerate.
+xm_latch_n_p latch_p latch_n drain_p vss sg13_lv_nmos w=8u l=1u ng=4
++ as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xm_latch_n_n latch_n latch_p drain_n vss sg13_lv_nmos w=8u l=1u ng=4
++ as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xm_latch_p_p latch_p latch_n vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 + as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xm_latch_p_n latch_n latch_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xm_latch_p_n latch_n latch_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 + as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * RESET DEVICES

@@ -136,6 +136,19 @@ def stopband_attenuation_db(frequency, response, start=40e6, stop=200e6):
     return float(gain[0] - band.max())
 
 
+def notch_depth_db(frequency, response, center, width=0.1):
+    """DC gain less the lowest gain within center * (1 -+ width), the depth of
+    a transmission zero near center."""
+    center, width = _number(center, "notch centre"), _number(width, "notch width")
+    if not 0 < width < 1:
+        raise ValueError("notch width must lie between 0 and 1")
+    frequency, gain = _response_db(frequency, response)
+    start, stop = center * (1 - width), center * (1 + width)
+    _check_band(frequency, start, stop, "notch")
+    band = _band_gain(frequency, gain, start, stop)
+    return float(gain[0] - band.min())
+
+
 # NOISE
 
 def integrated_noise_uv(frequency, density, start=10.0, stop=20e6):

@@ -443,8 +443,7 @@ def check_signs(entries, otas):
 
 # CAPACITORS
 
-FIXTURE = """node_capacitance
-.lib {models}/cornerMOSlv.lib mos_tt
+TYPICAL_MODELS = """.lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
 .temp 27
@@ -454,9 +453,12 @@ FIXTURE = """node_capacitance
 .include {circuit}/dac.spice
 .include {circuit}/buffer.spice
 .include {circuit}/replica.spice
+"""
 
+FIXTURE = """node_capacitance
+{models}
 * BIAS AT CODE 32
-vdd vdd 0 1.2
+vdd vdd 0 {{vdd}}
 vcm vcm 0 0.8
 vhold hold 0 0.8
 vreference_p vrefp 0 0.95
@@ -464,7 +466,7 @@ vreference_n vrefn 0 0.65
 ibias_dac vdd ibias 10u
 ibias_buffer vdd buffer_bias 10u
 vlow low 0 0
-vhigh high 0 1.2
+vhigh high 0 {{vdd}}
 xdac ibias low low low low low high vcm vtail vcasc vload vdd 0 dac
 {fixtures}
 .control
@@ -504,9 +506,14 @@ def fixture_lines(name, instances):
             lines.append(f"{label} {name}_p {name}_n {label}_out_p {label}_out_n buffer_bias vdd 0 "
                          f"buffer")
         elif instance["kind"] == "replica":
-            # Integrating, with unit capacitors of 1 um so that they add almost nothing
+            # Integrating, by default with unit capacitors of 1 um that add almost nothing
             lines.append(f"{label} vrefp vrefn vcm vtail vcasc high low high {name}_p {name}_n "
-                         f"vdd 0 replica w_cap=1u")
+                         f"vdd 0 replica w_cap={instance.get('side', 1e-6):.6g}")
+        elif instance["kind"] == "cmim":
+            for side in "pn":
+                lines.append(f"{label}_r{side} {name}_{side} {label}_lead_{side} 0 rppd w=10u l=1.3u")
+                lines.append(f"{label}_c{side} {label}_lead_{side} 0 cap_cmim "
+                             f"w={instance['side']:.6g} l={instance['side']:.6g}")
         else:
             raise SynthesisError(f"unknown instance kind {instance['kind']}")
     return lines
@@ -536,16 +543,22 @@ def node_instances(otas, negres, wires):
     return nodes
 
 
-def measure_capacitance(nodes, folder=CHARACTERISATION):
-    """Per-side capacitance of every node at its operating point, tt, code 32, in F."""
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" \
+def typical_models():
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" \
         / "ngspice" / "models"
+    return TYPICAL_MODELS.format(models=kit, circuit=CIRCUIT)
+
+
+def measure_capacitance(nodes, folder=CHARACTERISATION, models=None):
+    """Per-side capacitance of every node at its operating point and code 32, in F, at the
+    typical corner unless models gives the header of another."""
+    models = typical_models() if models is None else models
     fixtures, prints = [], []
     for name, instances in nodes.items():
         fixtures += fixture_lines(name, instances)
         prints.append(f"let c_{name} = imag(-i(v{name}_p)) / (2*pi*{MEASURE_FREQUENCY:g}) / 0.5")
         prints.append(f"print c_{name}")
-    deck = FIXTURE.format(models=models, circuit=CIRCUIT, fixtures="\n".join(fixtures),
+    deck = FIXTURE.format(models=models, fixtures="\n".join(fixtures),
                           prints="\n".join(prints), frequency=f"{MEASURE_FREQUENCY:g}")
     log = ngspice.run(deck, folder)
     found = dict(re.findall(r"^c_(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))

@@ -284,11 +284,62 @@ def drawn_text(ports, devices):
     return "\n".join(lines) + "\n"
 
 
+# EXTRACTED WIRING
+
+WIRED_NODES = ["v2", "x4"]
+
+
+def node_wiring(text, node):
+    """Wiring capacitance per side of a differential node in an extracted netlist, in F.
+
+    A side is its net and its cmim lead. A capacitance between the two sides counts twice,
+    since the differential signal swings both of its ends. Capacitance between a net and its
+    own lead is left out."""
+    sides = {"p": {f"{node}p", f"{node}p_lead"}, "n": {f"{node}n", f"{node}n_lead"}}
+    totals, seen = {"p": 0.0, "n": 0.0}, set()
+    for line in logical_lines(text):
+        items = line.split()
+        if not items[0].lower().startswith("c"):
+            continue
+        if len(items) < 4:
+            raise NetlistError(f"capacitor line {line!r} is short")
+        ends = {items[1].lower(), items[2].lower()}
+        try:
+            value = evaluate(items[3], {})
+        except NetlistError as error:
+            raise NetlistError(f"capacitor line {line!r}: {error}") from error
+        for letter, other in (("p", "n"), ("n", "p")):
+            mine = ends & sides[letter]
+            if not mine or len(mine) == 2:
+                continue
+            seen |= mine
+            totals[letter] += 2 * value if ends & sides[other] else value
+    for letter in "pn":
+        if not seen & sides[letter]:
+            raise NetlistError(f"no wiring capacitance on {node}{letter}")
+    return totals
+
+
+def print_wiring(path):
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    text = path.read_text()
+    for node in WIRED_NODES:
+        wiring = node_wiring(text, node)
+        print(f"wiring_{node}p_ff = {wiring['p'] * 1e15:.1f}")
+        print(f"wiring_{node}n_ff = {wiring['n'] * 1e15:.1f}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Write the drawn middle biquad's schematic.")
+    parser = argparse.ArgumentParser(description="Write the drawn middle biquad's schematic, "
+                                     "or print the wiring of its nodes in an extracted netlist.")
     parser.add_argument("--source", type=pathlib.Path, default=SOURCE)
     parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
+    parser.add_argument("--wiring", type=pathlib.Path, metavar="EXTRACTED")
     arguments = parser.parse_args()
+    if arguments.wiring:
+        print_wiring(arguments.wiring)
+        return
     ports, devices = drawn_cell(arguments.source)
     arguments.output.write_text(drawn_text(ports, devices))
     print(f"Wrote {arguments.output}: {len(devices)} devices")

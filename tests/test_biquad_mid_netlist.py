@@ -91,3 +91,41 @@ def test_unterminated_subcircuit_fails(tmp_path):
     (tmp_path / "broken.spice").write_text(LIBRARY.replace(".ends pair", ""))
     with pytest.raises(netlist.NetlistError, match="no .ends"):
         netlist.read_subcircuits(tmp_path / "broken.spice")
+
+
+# EXTRACTED WIRING
+
+EXTRACTED = """* extracted
+.subckt cell v2p v2n vss
+Cw0 v2p vss 100f
+Cw1 v2n vss 1e-13
+Cw2 v2p_lead vss 20f
+Cw3 v2p v2n 10f
+Cw4 v2n v2p_lead 5f
+Cw5 v2p v2p_lead 50f
+Cw6 v2n vdd 30f
+X0 v2p g vss vss sg13_lv_nmos w=1u l=1u
+.ends cell
+"""
+
+
+def test_wiring_counts_coupling_twice_and_skips_the_own_lead():
+    wiring = netlist.node_wiring(EXTRACTED, "v2")
+    # p: 100 + 20 to vss, 2 x 10 and 2 x 5 across; n: 100 + 30, 2 x 10 and 2 x 5
+    assert wiring["p"] == pytest.approx(150e-15, rel=1e-9)
+    assert wiring["n"] == pytest.approx(160e-15, rel=1e-9)
+
+
+def test_wiring_of_an_absent_node_fails():
+    with pytest.raises(netlist.NetlistError, match="no wiring capacitance on x4p"):
+        netlist.node_wiring(EXTRACTED, "x4")
+
+
+def test_wiring_with_a_garbled_value_fails():
+    with pytest.raises(netlist.NetlistError, match="Cw0"):
+        netlist.node_wiring(EXTRACTED.replace("100f", "lots"), "v2")
+
+
+def test_wiring_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.print_wiring(tmp_path / "none.spice")

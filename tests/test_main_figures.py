@@ -1,56 +1,93 @@
+import pathlib
+import shutil
+
 import numpy as np
 import pytest
 
 from krel import main_figures
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 STEP = 0.25e-9
+PERIOD = 1 / main_figures.SAMPLE_RATE
+GAP = 1e-9
+EDGE = 1e-9
+REQUEST = (3.29e-6, 3.45e-6)
 
 
-def record(first_code=30, second_code=31, rises=(2.6e-6, 5.0e-6), harmonic=0.01,
-           alias=0.01, current=1e-3):
-    """A main.txt record with a known answer at every figure."""
-    time = np.arange(0, 8.3e-6 + STEP / 2, STEP)
-    data = {"time": time}
-    data["clk"] = VDD * ((time - 5e-9) % 40e-9 < 20e-9)
-    data["rst_n"] = VDD * (time > 410e-9)
-    data["cal_req"] = VDD * ((time > 3.21e-6) & (time < 3.37e-6))
-
-    # LOCKED AND CODE
-    first, second = rises
-    data["locked"] = VDD * (((time > first) & (time < 3.3e-6)) | (time > second))
-    code = np.where(time < second, first_code, second_code)
-    for bit in range(6):
-        data[f"code{bit}"] = VDD * ((code >> bit) & 1)
-
-    # TONES
+def differential(time, harmonic, alias):
+    """V3's differential voltage: the 2 MHz tone with a third harmonic, then the pair."""
     tone = (time >= main_figures.TONE[0]) & (time < main_figures.TONE[1])
     pair = time >= main_figures.PAIR[0]
     phase_tone = 2 * np.pi * 2e6 * time
     phase_low = 2 * np.pi * 5e6 * time
     output = np.where(tone, 0.05 * np.sin(phase_tone) + 0.05 * harmonic * np.sin(3 * phase_tone), 0)
-    output += np.where(pair, 0.02 * np.sin(phase_low) + 0.02 * alias * np.sin(12 * phase_low), 0)
-    data["output"] = output
-    data["signal"] = np.zeros_like(time)
+    return output + np.where(pair, 0.02 * np.sin(phase_low) + 0.02 * alias * np.sin(12 * phase_low), 0)
+
+
+def record(first_code=30, second_code=31, rises=(3.21e-6, 5.4e-6), harmonic=0.01,
+           alias=0.01, current=1e-3, stop=main_figures.STOP):
+    """A main.txt record with a known answer at every figure."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    data = {"time": time}
+    data["clk"] = VDD * ((time - 5e-9) % 40e-9 < 20e-9)
+    data["rst_n"] = VDD * (time > main_figures.RELEASE)
+    data["cal_req"] = VDD * ((time > REQUEST[0]) & (time < REQUEST[1]))
+
+    # LOCKED AND CODE
+    first, second = rises
+    data["locked"] = VDD * (((time > first) & (time < REQUEST[0] + 80e-9)) | (time > second))
+    code = np.where(time < second, first_code, second_code)
+    for bit in range(6):
+        data[f"code{bit}"] = VDD * ((code >> bit) & 1)
+
+    # V3 ABOUT ITS COMMON MODE
+    output = differential(time, harmonic, alias)
+    data["v3p"] = 0.8 + output / 2
+    data["v3n"] = 0.8 - output / 2
+
+    # SAMPLER
+    # Tracks in the first half of each period, holds for GAP, then resets to zero. The gates
+    # have linear edges EDGE long, centred on the phase boundaries.
+    offset = time % PERIOD
+    opened = time - offset + PERIOD / 2
+    tracking = offset < PERIOD / 2
+    holding = (offset >= PERIOD / 2) & (offset < PERIOD / 2 + GAP)
+    sampled = np.where(tracking, output, 0.0)
+    data["sampled"] = np.where(holding, differential(opened, harmonic, alias), sampled)
+    falling = (PERIOD / 2 - offset) / EDGE + 0.5
+    data["sample_gate"] = VDD * np.clip(np.minimum(offset / EDGE + 0.5, falling), 0, 1)
+    rising = (offset - PERIOD / 2 - GAP) / EDGE + 0.5
+    data["reset_gate"] = VDD * np.clip(np.minimum(rising, (PERIOD - GAP / 2 - offset) / EDGE), 0, 1)
+
+    # SUPPLY AND BRANCHES
     data["supply_current"] = np.full_like(time, current)
+    data["bias_current"] = np.full_like(time, 0.2 * current)
+    data["buffer_current"] = np.full_like(time, 0.25 * current)
+    data["calibration_current"] = np.full_like(time, 0.01 * current)
+    data["driver_current"] = np.full_like(time, 0.001 * current)
     return data
 
 
-def test_known_record():
-    figures = main_figures.figures(record(), VDD)
-    assert figures["first_code"] == 30
-    assert figures["second_code"] == 31
-    assert figures["recal_code_delta"] == 1
-    assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
-    assert figures["alias_reject_db"] == pytest.approx(40.0, abs=0.05)
-    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-6)
+@pytest.fixture(scope="module")
+def known():
+    return main_figures.figures(record(), VDD)
+
+
+def test_known_record(known):
+    assert known["first_code"] == 30
+    assert known["second_code"] == 31
+    assert known["recal_code_delta"] == 1
+    assert known["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert known["alias_reject_db"] == pytest.approx(40.0, abs=0.05)
+    assert known["power_mw"] == pytest.approx(1.2, rel=1e-6)
 
 
 def test_relock_count_starts_at_the_request():
-    figures = main_figures.figures(record(rises=(2.6e-6, 4.0e-6)), VDD)
-    # Clock edges rise at 5 ns + n 40 ns, so n = 81 to 99 lie between the request at
-    # 3.21 us and the relock at 4.0 us
-    assert figures["relock_cycles"] == 19
+    figures = main_figures.figures(record(rises=(3.21e-6, 4.0e-6)), VDD)
+    # Clock edges rise at 5 ns + n 40 ns, so n = 83 to 99 lie between the request at
+    # 3.29 us and the relock at 4.0 us
+    assert figures["relock_cycles"] == 17
 
 
 @pytest.mark.parametrize("codes", [(20, 25), (25, 20)])
@@ -60,9 +97,44 @@ def test_code_change_counts_in_either_direction(codes):
 
 
 def test_rejection_and_distortion_scale():
-    figures = main_figures.figures(record(harmonic=0.1, alias=0.001), VDD)
-    assert figures["thd_dbc"] == pytest.approx(-20.0, abs=0.05)
+    figures = main_figures.figures(record(harmonic=0.02, alias=0.001), VDD)
+    assert figures["thd_dbc"] == pytest.approx(-33.98, abs=0.05)
     assert figures["alias_reject_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_alias_rejection_reads_v3_not_the_samples():
+    data = record(alias=0.001)
+    # An offset on the samples, where the 60 MHz tone folds, changes nothing
+    data["sampled"] = data["sampled"] + 0.01
+    figures = main_figures.figures(data, VDD)
+    assert figures["alias_reject_db"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_distortion_reads_the_held_samples():
+    data = record()
+    # Distortion on V3 that the held samples do not carry is not counted
+    time = data["time"]
+    tone = (time >= main_figures.TONE[0]) & (time < main_figures.TONE[1])
+    data["v3p"] = data["v3p"] + np.where(tone, 0.01 * np.sin(2 * np.pi * 4e6 * time), 0)
+    figures = main_figures.figures(data, VDD)
+    assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_swapped_sampler_gates_fail():
+    data = record()
+    data["sample_gate"], data["reset_gate"] = data["reset_gate"], data["sample_gate"]
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+# POWER
+
+def test_power_per_branch(known):
+    assert known["power_bias_uw"] == pytest.approx(240.0, rel=1e-6)
+    assert known["power_buffer_uw"] == pytest.approx(300.0, rel=1e-6)
+    assert known["power_calibration_uw"] == pytest.approx(12.0, rel=1e-6)
+    assert known["power_drivers_uw"] == pytest.approx(1.2, rel=1e-6)
+    assert known["power_filter_uw"] == pytest.approx(646.8, rel=1e-6)
 
 
 def test_power_uses_the_supply_current():
@@ -70,20 +142,113 @@ def test_power_uses_the_supply_current():
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-6)
 
 
+def test_power_is_averaged_after_the_relock():
+    data = record()
+    data["supply_current"] = np.where(data["time"] < 5.4e-6, 4e-3, 1e-3)
+    figures = main_figures.figures(data, VDD)
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_branches_above_the_supply_fail():
+    data = record()
+    data["buffer_current"] = 2 * data["supply_current"]
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+def test_a_branch_with_reversed_sign_fails():
+    data = record()
+    data["bias_current"] = -data["bias_current"]
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+# V3 SWING
+
+def test_node_swing_is_half_the_differential(known):
+    # sin x + 0.01 sin 3x peaks at 0.99, so 50 mV of differential tone gives 24.75 mV a side
+    assert known["node_swing_mv"] == pytest.approx(24.75, abs=0.01)
+
+
+@pytest.mark.parametrize("side, sign", [("v3p", 1), ("v3n", -1)])
+def test_node_swing_takes_the_larger_side(side, sign):
+    data = record()
+    time = data["time"]
+    tone = (time >= main_figures.TONE[0]) & (time < main_figures.TONE[1])
+    data[side] = data[side] + sign * np.where(tone, 0.03 * np.sin(2 * np.pi * 2e6 * time), 0)
+    figures = main_figures.figures(data, VDD)
+    assert figures["node_swing_mv"] == pytest.approx(54.75, abs=0.01)
+
+
+def test_node_swing_is_measured_from_the_common_mode_at_rest():
+    data = record()
+    data["v3p"] = data["v3p"] + 0.1
+    data["v3n"] = data["v3n"] + 0.1
+    figures = main_figures.figures(data, VDD)
+    assert figures["node_swing_mv"] == pytest.approx(24.75, abs=0.01)
+
+
+# TIMELINE AND LOCKS
+
 def test_a_single_lock_fails():
     data = record()
-    data["locked"] = VDD * (data["time"] > 2.6e-6)
+    data["locked"] = VDD * (data["time"] > 3.21e-6)
     with pytest.raises(ValueError):
         main_figures.figures(data, VDD)
 
 
 def test_a_late_relock_fails():
     with pytest.raises(ValueError):
-        main_figures.figures(record(rises=(2.6e-6, 6.5e-6)), VDD)
+        main_figures.figures(record(rises=(3.21e-6, 5.6e-6)), VDD)
 
+
+def test_a_first_lock_after_the_request_fails():
+    data = record()
+    data["locked"] = VDD * (data["time"] > 3.35e-6)
+    data["locked"][(data["time"] > 3.4e-6) & (data["time"] < 3.5e-6)] = 0
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+def test_a_short_record_fails():
+    with pytest.raises(ValueError):
+        main_figures.figures(record(stop=6.7e-6), VDD)
+
+
+def test_an_early_release_fails():
+    data = record()
+    data["rst_n"] = VDD * (data["time"] > 0.41e-6)
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+# INPUT
 
 def test_missing_column_fails():
     data = record()
-    del data["output"]
+    del data["v3p"]
     with pytest.raises(KeyError):
         main_figures.figures(data, VDD)
+
+
+def test_nan_in_a_column_fails():
+    data = record()
+    data["sampled"] = data["sampled"].copy()
+    data["sampled"][1000] = np.nan
+    with pytest.raises(ValueError):
+        main_figures.figures(data, VDD)
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        main_figures.main()
+
+
+def test_record_with_too_few_columns_fails(tmp_path, monkeypatch):
+    shutil.copy(CASES / "wrdata_tran_two.txt", tmp_path / "main.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        main_figures.main()

@@ -85,6 +85,36 @@ def test_stopband_ignores_lobes_outside_the_band():
     assert measure.stopband_attenuation_db(frequency, response) == pytest.approx(50.0, abs=1e-9)
 
 
+def test_notch_depth_of_the_prototype():
+    frequency, response = elliptic(points=40001)
+    # The prototype's zeros lie at 1.589 and 2.387 times its edge and are exact nulls,
+    # so the sampled depth is large and the deeper of the two windows is not confused.
+    first = measure.notch_depth_db(frequency, response, 1.589 * F_EDGE)
+    second = measure.notch_depth_db(frequency, response, 2.387 * F_EDGE)
+    assert first > 70 and second > 70
+    # Between the zeros the gain recovers to the stopband lobes, about 55 dB down.
+    between = measure.notch_depth_db(frequency, response, 1.95 * F_EDGE, width=0.05)
+    assert 55.0 < between < 60.0
+
+
+@pytest.mark.parametrize("depth", [20.0, 40.0])
+def test_notch_depth_known_answer(depth):
+    def gain(frequency):
+        return np.where(np.abs(np.log(frequency / 30e6)) < 0.01, -depth, 0.0) - 6.0
+    frequency, response = shaped(gain)
+    assert measure.notch_depth_db(frequency, response, 30e6) == pytest.approx(depth, abs=0.2)
+    # A window that misses the dip sees none.
+    assert measure.notch_depth_db(frequency, response, 60e6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_notch_window_outside_the_data_fails():
+    frequency, response = elliptic()
+    with pytest.raises(ValueError):
+        measure.notch_depth_db(frequency, response, 950e6)
+    with pytest.raises(ValueError):
+        measure.notch_depth_db(frequency, response, 30e6, width=1.5)
+
+
 def test_stopband_band_outside_the_data_fails():
     frequency, response = elliptic()
     keep = frequency < 150e6

@@ -1,0 +1,60 @@
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from krel import ngspice, synthesis  # noqa: E402
+
+SIZES = synthesis.SIZES
+
+
+def sides():
+    """Capacitor sides written by synthesis, by node."""
+    text = SIZES.read_text()
+    found = dict(re.findall(r"^\.param w_cap_(\w+)=([0-9.eE+-]+)", text, re.MULTILINE))
+    missing = [node for node in synthesis.STATES + ["replica"] if node not in found]
+    if missing:
+        raise ValueError(f"{SIZES} has no capacitor side for {', '.join(missing)}")
+    return {node: float(value) for node, value in found.items()}
+
+
+def main():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"nodes: {', '.join(missing)} not set")
+    header = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+
+    # NODES WITH THEIR CAPACITORS
+    entries = synthesis.kept_entries(synthesis.gm_table(synthesis.ladder_elements())[0])
+    otas, negres, wires, _ = synthesis.read_cells(
+        {f"k_{a}_{b}": abs(v) for (a, b), v in entries.items()})
+    nodes = synthesis.node_instances(otas, negres, wires)
+    side = sides()
+    for node in synthesis.STATES:
+        nodes[node].append({"kind": "cmim", "side": side[node]})
+    nodes["replica"] = [{"kind": "replica", "side": side["replica"]}]
+
+    # MEASURE
+    # The fixture biases the DAC from an ideal 10 uA, since only capacitance is read here.
+    capacitance = synthesis.measure_capacitance(nodes, pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                                                models=header)
+    unit = capacitance["replica"] / synthesis.REPLICA_UNITS
+    print(f"node_replica_unit_ff = {unit * 1e15:.2f}")
+    worst = 0.0
+    for node in synthesis.STATES:
+        error = 100 * (capacitance[node] / unit - 1)
+        worst = max(worst, abs(error))
+        print(f"node_{node}_ff = {capacitance[node] * 1e15:.2f}")
+        print(f"node_{node}_pct = {error:.3f}")
+    print(f"node_cap_error_pct = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, synthesis.SynthesisError, ValueError) as error:
+        print(f"nodes: {error}", file=sys.stderr)
+        sys.exit(1)
