@@ -8,12 +8,13 @@ RTL := rtl/krel_cal.sv rtl/krel_cal_cosim.sv $(wildcard rtl/sim/*.sv)
 
 .PHONY: all sizes cosim sim test pytest signoff plots clean
 
-all: sizes cosim
+all: sizes cosim layout
 
 # GENERATED NETLIST
 sizes: circuit/sizes.spice
 
-circuit/sizes.spice: krel/synthesis.py circuit/biquad_src.spice circuit/biquad_mid.spice circuit/integ_load.spice
+circuit/sizes.spice: krel/synthesis.py circuit/biquad_src.spice circuit/biquad_mid.spice circuit/integ_load.spice \
+		circuit/ota.spice circuit/negres.spice circuit/dac.spice circuit/buffer.spice circuit/replica.spice
 	$(PYTHON) -m krel.synthesis
 
 # LOGIC FOR D_COSIM
@@ -32,13 +33,18 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
 # TESTS AND SIGN-OFF
-test: all pytest signoff
+test: all pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, each to its verdict line. Both run before the status is
+# taken, so that one failing configuration does not hide the other's report.
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DATASHEET PLOTS
 # Reads the typical-corner runs of calibrate and main, so run those first.
@@ -68,3 +74,21 @@ layout-rules: layout
 
 layout-plot: layout
 	klayout -zz -r layout/biquad_mid_plot.py -rd gds=$(DRAWN_GDS) -rd png=doc/plots/biquad_mid_layout.png
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench once at the crossings of supply, temperature, process and
+# passives, outside CI. The figures go in build/crossings/BENCH.CORNER.log and the table in
+# doc/crossings.md is written from them.
+CROSSING_CONFIG := crossings/krel_crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := ota bias buffer nodes comparator replica
+
+.PHONY: crossings
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench at $$corner failed, see build/crossings/$$bench.$$corner.log"; \
+	done; done

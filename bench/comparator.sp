@@ -107,12 +107,11 @@ if delay_down gt delay_up
   let delay_ns = 1e9*delay_down
 end
 
-* STATIC CURRENT
-* Late in the first decision, and in the reset phase after it, the supply carries only leakage
-let static_current_ua = -1e6*held_current
-if reset_current lt held_current
-  let static_current_ua = -1e6*reset_current
-end
+* SUPPLY CURRENT
+* Idle is the reset phase, as after lock. Once a decision is made, the supply carries only
+* leakage, mostly gate current of the on latch devices.
+let idle_current_ua = -1e6*reset_current
+let decided_current_ua = -1e6*held_current
 
 * FIGURES
 * No offset is printed when the search did not bracket it, so the row fails
@@ -123,6 +122,6 @@ if bracketed
 else
   echo "comparator: offset outside 50 mV, no figure"
 end
-print delay_ns wrong_decisions static_current_ua
+print delay_ns wrong_decisions idle_current_ua decided_current_ua
 .endc
 .end

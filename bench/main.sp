@@ -14,6 +14,7 @@ KREL main: power-up, lock, request, lock again, then a 2 MHz tone and the 5 plus
 .param t_ramp=100n t_release=1210n t_request=3290n t_request_end=3450n
 .param t_sampler=5.2u t_tone=5.5u t_pair=6.3u t_stop=6.9u
 .param amplitude_tone=50m amplitude_pair=25m f_sample=60e6
+.csparam stop = {t_stop}
 
 * SUPPLY RAMP AND REFERENCES
 vsupply supply 0 pwl(0 0 {t_ramp} {vdd})
@@ -113,7 +114,7 @@ save @n.xdut.xkrel.xdrv_b0.xp0.nsg13_lv_pmos[ids] @n.xdut.xkrel.xdrv_b0.xp1.nsg1
 + @n.xdut.xkrel.xdrv_str.xp0.nsg13_lv_pmos[ids] @n.xdut.xkrel.xdrv_str.xp1.nsg13_lv_pmos[ids]
 + @n.xdut.xkrel.xdrv_slow.xp0.nsg13_lv_pmos[ids] @n.xdut.xkrel.xdrv_slow.xp1.nsg13_lv_pmos[ids]
 
-tran 0.1n 6.9u 0 0.25n
+tran 0.1n $&stop 0 0.25n
 
 * BRANCH SUMS
 let bias_current = @n.xdut.xkrel.xbias.xm_pmos_diode.nsg13_lv_pmos[ids] + @n.xdut.xkrel.xbias.xm_pmos_unit.nsg13_lv_pmos[ids]

@@ -3,7 +3,7 @@
 * ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
 * the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
 
-.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1757 w_cap=51.6u
+.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1865 w_cap=51.6u
 
 * DIVIDER GEOMETRY
 .param l_total=70u
@@ -17,19 +17,20 @@ xr_bottom tap_n vrefn vss rhigh w=1u l={l_side}
 
 * UNIT OTAS
 * The outputs start each integration 150 mV apart from 0.80 V, so the loads and trim loads run
-* at a third of the filter's density. The loads are 1 um long, since the filter's 4 um gates
+* at a sixth of the filter's density, which keeps them saturated at 0.90 V at ss_hot. The loads
+* are 1 um long, since the filter's 4 um gates
 * put about 100 pF on the replica's load line, which then settled slower than a search bit.
 * Only the pair, cascode and tails set Gm.
-xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
-xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
-xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
-xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=96u llu=1u wtu=48u
+xota1 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=192u llu=1u wtu=96u
+xota2 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=192u llu=1u wtu=96u
+xota3 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=192u llu=1u wtu=96u
+xota4 tap_p tap_n int_p int_n vcm rep_tail vcasc vload_replica vdd vss ota k=1 wlu=192u llu=1u wtu=96u
 
 * LOAD BIAS
-* Like the DAC's load bias at a third of its density, on the switched tail line, so it stops
+* Like the DAC's load bias at the replica loads' density, on the switched tail line, so it stops
 * with the replica
-xm_load_diode vload_replica vload_replica vdd vdd sg13_lv_pmos w=96u l=1u ng=19
-+ as=27.8p ad=27.8p ps=193u pd=193u
+xm_load_diode vload_replica vload_replica vdd vdd sg13_lv_pmos w=192u l=1u ng=38
++ as=55.7p ad=55.7p ps=385u pd=385u
 xm_load_pair vload_replica vcm load_source vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=12.6u pd=12.6u
 xm_load_tail load_source rep_tail vss vss sg13_lv_nmos w=30u l=1u ng=12 as=8.7p ad=8.7p ps=60.6u pd=60.6u
 
