@@ -1,7 +1,7 @@
 KREL design review
 ==================
 
-The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the schematic runs named in the README and in signoff/pending.
+The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the runs named in the README and in signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +28,15 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - R3
      - A two-pair comparator's threshold moves with common mode, and replica loads at 0.95 V enter the knee.
      - medium
-     - The replica is precharged to the negative reference and a single-pair StrongARM decides at zero. The replica uses the filter's unit OTA, not wider loads.
-     - ``edge`` at ss_cold and ss_hot
-     - comparator done, replica load bench not built
+     - The replica is precharged to the negative reference and a single-pair StrongARM decides at zero. The replica's loads run at a sixth of the filter's density on a bias line of their own.
+     - ``edge`` at ss_cold and ss_hot, project row ``replica_load_margin`` (bench ``replica``)
+     - met, 23 mV of margin at ss_hot
    * - R4
      - The pair's V_DS equals its V_GS, so the OTA's gain is 23 to 27 dB and the raw node loss spreads beyond what cancellation can follow.
      - high
      - NMOS cascode with a bias that follows the pair's source, cross-coupled cancellation cells biased from the same lines. DC gain is 37.6 to 39.6 dB at tt.
-     - ``ripple`` at every corner, ``dc_gain_db`` and ``loss_v2`` from ``ota``
-     - open at ff_hot, where the cascode leaves saturation
+     - ``ripple`` at every corner, ``dc_gain_db_code*`` and ``loss_v2_code*`` from ``ota``
+     - open, see C3
    * - R5
      - With the sequencer's clock gated after lock, a later request meets a synchroniser with no clock.
      - medium
@@ -46,15 +46,15 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - R6
      - After a code step the gate line needs 2.4 cycles to settle, not 2.
      - medium
-     - Three settle cycles per bit. Lock takes 55 cycles.
+     - Three settle cycles per bit. Lock takes 50 cycles with the final settle of 3 cycles.
      - ``lock`` at every corner, ``edge`` at ff_cold
-     - met at tt
+     - met at every corner
    * - S1
      - The ADC's sampler switches its 1 pF on V3 at the sampling rate, which loads V3 like 100 uS per side and spoils the termination.
      - high
-     - A buffer between V3 and the pins, and a switched sampler load in ``main``. Not built yet.
-     - ``main`` with a 1 pF sampler switched at the ADC's rate, once built
-     - listed in signoff/pending
+     - A buffer between V3 and the pins, and a switched sampler load in ``main`` (see C8).
+     - ``main`` with a 1 pF sampler switched at the ADC's rate, bench ``buffer``
+     - built
    * - S2
      - A request wakes the replica from off, and the three settle cycles do not cover its recovery.
      - high
@@ -85,3 +85,87 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The divider ratio is trimmed at tt so that the edge after rounding lands at 19.95 MHz. The error from the step at each lock code is not yet budgeted per corner.
      - ``edge``, ``edge_mismatch``
      - open, listed
+   * - C1
+     - The DAC's range (Gm(63)/Gm(0) of 1.81 to 1.89) is shorter than the Gm/C spread at a fixed code (1.91), and ss_hot locks at code 63 with the edge at 16.87 MHz.
+     - high
+     - A constant-gm reference on rppd (circuit/bias.spice) feeds the DAC. The DAC's own ratio errors (unit drain voltage, PMOS mirror at the supply) were first larger than the bias block's gain and are now cascoded away to about 3 percent, most of it between the master diode and the tails. The spread at code 32 fell from 1.91 to 1.72 against an R times C spread of 1.51. Ilsb/I0 is 1/28 and the mirror ratio places ss_hot at code 55 and ff_cold at code 0.
+     - ``edge`` with ``locked_code`` at every corner, ``bias_startup``, ``coverage_top`` and ``coverage_bottom`` of ``ota``
+     - edge met at four corners, ss_hot 5.6 percent low (pending), ff_cold at code 0 with no margin left
+   * - C2
+     - The cascode bias did not split the pair's V_GS, so the cascode sat 137 mV below saturation at ff_hot.
+     - high
+     - The pair moved to moderate inversion (8 um / 1 um), so its V_GS holds the stack at ff_hot. The cascode gate comes from a pair copy at the side current and a shift diode. A divider that split V_GS in half tracked better but left vcasc with a 240 ns time constant, and was dropped.
+     - ``margin_pair_code*``, ``margin_cascode_code*`` and ``dc_gain_db_code*`` of ``ota`` at every corner
+     - both within about 20 mV of saturation at ff_hot at the lock codes, 32 to 42 dB of gain
+   * - C3
+     - The residual loss at V2 follows neither corner nor code, and ripple is 1.72 to 2.45 dB at four corners.
+     - high
+     - Split loads (128 um / 4 um on a fixed bias, 16 um / 1 um trim on the CMFB) and the stack bias raised the gain at tt and the cold corners, but the raw loss still spreads three to four times over the corners (the PMOS loads near saturation at 1.08 V and 105 C). No single cancellation gain serves both ends (0.003 at ff, above 0.02 at ss_hot). Three attempts are recorded in the design notes. The loss trim of S5 is the next step.
+     - ``ripple`` at every corner, ``loss_v2_code*``, ``loss_x4_code*`` and ``dc_gain_db_code*`` of ``ota``
+     - open after three attempts, met at tt and ss_cold, pending
+   * - C4
+     - With the couplings under 0.01 dropped, the zeros leave the j axis and the stopband falls to 47.9 dB.
+     - medium
+     - Every coupling of the table is built (19 OTAs). The notch depths are printed beside the stopband.
+     - ``stopband``, ``stopband_stretch``, ``notch1_db`` and ``notch2_db`` of ``calibrate``, the synthesis tests
+     - notches 52 to 64 dB deep, stopband 48.7 to 51.0 dB, stretch met at tt and ss_cold
+   * - C5
+     - Replica compression at 59.7 mV spreads 1.9 to 7.9 percent over corners and codes.
+     - medium
+     - Degeneration raised to g_m R/2 near 0.14. Compression is now 0.24 to 2.57 percent, 0.37 to 1.23 percent at code 32.
+     - ``compression_pct_code0``, ``_code32`` and ``_code63`` of ``ota`` at every corner
+     - spread at code 32 within 1 percent, at code 0 1.8 percent, pending
+   * - C6
+     - The comparator's offset sigma is 4.1 mV against 1.5 mV.
+     - medium
+     - A 48 um / 1.2 um pair over a weak 1 um tail, with 8 um / 1 um latch devices. Sigma 0.97 mV over 30 samples at tt.
+     - project rows ``comparator_offset``, ``comparator_delay``, ``comparator_decisions``, ``comparator_idle_current``, and ``edge_mismatch``
+     - met
+   * - C7
+     - ``headroom_mv`` printed the smallest device margin, not the specification's window.
+     - medium
+     - The ``ota`` bench prints the window from load saturation to the pair's need at code 63, less 35 mV of node swing on each side, with every stack device's margin beside it.
+     - ``headroom`` at every corner
+     - printed, negative at ss_hot (stack overfull at the top code)
+   * - C8
+     - The ADC's sampler on V3 acts like 60 uS per side.
+     - high
+     - Output buffer of NMOS followers (circuit/buffer.spice, 0.29 mW at tt). ``main`` loads the pins with bench/adc_sampler.spice at 60 MS/s, ``calibrate`` reads at the pins with 1 pF per side.
+     - bench ``buffer`` at every corner, ``main`` and ``calibrate``
+     - built, buffer THD -91 dBc or better at every corner
+   * - C9
+     - The divider was trimmed so that tt's rounded-down edge lands at 19.95 MHz.
+     - medium
+     - ``calibrate`` prints each corner's step at the locked code (``lock_step_pct``) and its edge error. The divider still centres the replica's systematic lead at tt together with the rounding.
+     - ``edge`` with ``lock_step_pct`` at every corner
+     - half-step placement not separated from the tt centring, pending
+   * - V1
+     - 45 dB of OTA gain is out of reach at ff_hot and at the ss_hot top code.
+     - high
+     - Accepted. The gain is 36 to 42 dB at the lock codes of tt, the cold corners and ff_hot, and 30 to 33 dB at ss_hot's lock code. The residual loss binds (C3).
+     - ``dc_gain_db_code*`` of ``ota``, ``ripple``
+     - open with C3
+   * - V2
+     - Longer loads would cost the common-mode loop its margin.
+     - high
+     - Split loads. The CMFB loop was also remeasured with its drive and load sweeps in separate runs (see the design notes), and keeps 78 to 85 degrees.
+     - ``cmfb_stability`` at codes 0 and 63 at every corner, a common-mode step on node V1 at tt and ff_cold
+     - met
+   * - V3
+     - A loss trim does not fit in 64 cycles, and the final settle of 8 cycles wastes 5.
+     - medium
+     - The final settle is 3 cycles. Lock takes 50 cycles. The trim is not built.
+     - ``lock``, ``recalibration``
+     - met, trim pending
+   * - V4
+     - Small couplings put unsubtracted capacitance on their output nodes.
+     - medium
+     - Synthesis measures every node's capacitance at its operating point (krel/synthesis.py) and subtracts it from the cmim. Sense devices keep 0.5 um of length. The bench ``nodes`` prints each node against the replica's unit capacitance at every corner.
+     - project row ``node_capacitance``, ``biquad_resonance``
+     - within 0.13 percent at tt, up to 1.9 percent at ff_hot, pending
+   * - V5
+     - Power was budgeted from a bias density that is not built.
+     - medium
+     - The pair's density rose for C2, so the tails carry about 50 uA per unit at tt. Power is printed per branch in ``main``.
+     - ``power`` at tt
+     - see README

@@ -27,6 +27,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Seen: the `ota` bench gave 22 degrees of phase margin at code 0 on node V1, with the crossing near 64 MHz.
 - Cause: the tail gate line was soft. The DAC's master diode was one k=1 tail, so the outputs' common mode coupled into `vtail` through the tails and came back through every OTA's tail current. With the tail line held by a 1 nF capacitor in a scratch run, the margin was 67 degrees.
 - Fix: the master diode is four k=1 tails, fed by a PMOS mirror four times larger. The margin is now 67 to 81 degrees over the five corners, and the first code step fell from 2.08 % to 1.92 % at tt. The planted fault tests/faults/single_tail_master.patch puts the old master back.
+- Revised: the 22 degrees came from a fault in the bench, see "Common-mode loop figure read through the bias lines".
 
 ### Stale node values in the ota bench
 
@@ -58,7 +59,92 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: a vector built in the control section inherits the current plot's scale.
 - Fix: the bench sets a scale vector of the code numbers first (`setscale`).
 
+### Common-mode loop figure read through the bias lines
+
+- Seen: with the split loads the `ota` bench gave -3 to +26 degrees of common-mode margin on V1, while a common-mode current step on the same node at tt and ff_cold settled with no undershoot.
+- Cause: the bench drove the drivers' outputs and the load's common-mode current in one AC run. The load's node swung by megavolts in the linear analysis, and its readers' tails carried that into vtail and so into the drivers. The 22 degrees of the first circuit, and its fix by a four-tail master, came from the same fault in the bench.
+- Fix: the drive and the load are two AC runs, each with only its own source on. The margin is 78 to 85 degrees at every corner. The planted fault that shrank the master is gone, since the correct bench no longer sees it, and a fault on the bias block's start-up stands in its place.
+
+### DAC ratio moved with corner and supply
+
+- Seen: with the constant-gm bias in place, the Gm/C spread at code 32 was still 1.88 against 1.93 with an ideal reference. The tail current per reference current moved from 4.36 to 5.02 over the corners.
+- Cause: the unit sources (1 um / 2 um, near weak inversion) sat 0.3 to 0.65 V on their drains against 0.35 to 0.41 V on the reference diode, and the PMOS mirror's copy saw the supply on its drain.
+- Fix: 8 um units, a cascode diode on the reference with a sum cascode of the same density, and a wide-swing cascode PMOS mirror. The units now hold the reference within 0.5 percent. About 3 percent remains between the master diode and the tails, whose drains sit at vtail and at the pairs' sources.
+
+### Tails 2 um long
+
+- Seen: 2 um tails cut the master-to-tail error, but put about 30 pF of gate on vtail.
+- Cause: a unit tail of 80 um / 2 um has eight times the first circuit's gate area, and the code steps of the search must settle on vtail within three cycles.
+- Fix: the tails went back to 40 um / 1 um.
+
+### Replica loads out of saturation
+
+- Seen: at ss_cold the search kept every bit and locked at code 62 with the edge 11 percent fast.
+- Cause: the replica's outputs start each integration 150 mV apart, so one side sits at 0.95 V on a 1.08 V supply, where the filter's 4 um loads leave saturation.
+- Fix: the replica's loads have a bias line of their own at a sixth of the filter's density (192 um / 1 um). The first try used the filter's 4 um length, which put about 100 pF on that line and made the first search bit after wake-up integrate too slowly. The project row `replica_load_margin` now holds the least margin, 23 mV at ss_hot.
+
+### Wide single-finger CMFB diode
+
+- Seen: the replica's output common mode rose from 0.84 to 0.93 V with the code.
+- Cause: the CMFB diode was one finger, and at the replica's width (24 um) the kit model lost current in it, so the trim loads carried more than their share.
+- Fix: the diode is fingered like every other wide device.
+
+### Cascode bias with a microamp branch
+
+- Seen: the first integration after wake-up ran at two thirds of the rate of the later ones.
+- Cause: a resistive divider that split the pair's V_GS fed vcasc through a 0.56 uA diode, so vcasc had a time constant near 240 ns and had not recovered from the replica's switching.
+- Fix: the cascode gate comes from a shift diode at a quarter of the side current on a pair copy.
+
+### Bias block start-up time
+
+- Seen: with the supply ramping from zero and rst_n released at 410 ns, the search decided its first bits on a rising tail current.
+- Cause: the bias block's start-up releases at 0.35 to 1.8 uA and the core then charges its 80 um / 4 um mirror gates. It settles 0.6 to 1.2 us after a fast ramp.
+- Fix: the benches release rst_n at 1.21 us, and the datasheet asks for rst_n to be released at least that long after the supply is up.
+
+### Charge sharing at the start of the integration
+
+- Seen: the replica ran about 7 percent ahead of the filter at tt once its loads were widened.
+- Cause: the OTA outputs rest at zero differential while the capacitors are precharged, so joining them at the start of the integration moves the start toward zero by the ratio of the output capacitance to the total.
+- Fix: none in the circuit. The divider ratio (0.1865) centres this lead at tt. It moves with the ratio of junction to cmim capacitance over the corners, and that shows in the edge at the hot corners.
+
+### Wire estimates of the drawn cell
+
+- Seen: the drawn middle biquad resonated 10 percent low at tt, extracted.
+- Cause: synthesis subtracted 40 fF and 25 fF of estimated wiring from V2 and x4, and the layout has 231 fF and 175 fF.
+- Fix: the wire loads of circuit/biquad_mid.spice now state the extracted wiring, so synthesis subtracts it. The cell is within 1.8 percent of the replica's unit integrator at tt, extracted.
+
+### Comparator offset
+
+- Seen: 4.5 mV of offset sigma over 30 samples at tt.
+- Cause: a minimum-length tail pulled the pair into strong inversion, so the latch's mismatch reached the input.
+- Fix: a weak 1 um tail, a 48 um / 1.2 um pair and 8 um / 1 um latch devices. Sigma is 0.97 mV. The decision takes 3.5 to 9.4 ns at 1 mV, and after a decision the larger gates draw 1.4 to 2.4 uA of gate current while the strobe is high.
+
 ## Open
+
+### Residual node loss over the corners (three attempts)
+
+- Seen: ripple 1.50 dB at tt and 1.44 dB at ss_cold, but 1.88 dB at ff_hot (peaking), 2.17 dB at ss_hot (droop) and 2.32 dB at ff_cold (peaking), with the middle biquad extracted.
+- Attempt 1 (first circuit): 1 um loads, cancellation as a fixed share of Gm. Ripple 1.72 to 2.45 dB at four corners.
+- Attempt 2: split 4 um loads, a stack bias that keeps both the pair and the cascode near saturation, C of 3 pF. The gain rose to 36 to 42 dB at the lock codes of most corners, but ss_hot's lock code leaves 30 to 33 dB.
+- Attempt 3: a sweep of the cancellation gain and of the load width. The ripple at each corner is met only with a gain of 0.003 at the ff corners, 0.006 at tt and above 0.02 at ss_hot. Loads three times wider raise the gain at ss_hot by only 5 dB, since the PMOS at 1.08 V and 105 C stays near saturation.
+- Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
+- Next: the loss trim of the cancellation tails, searched from the replica's droop within the 64 cycles.
+
+### Edge at ss_hot
+
+- Seen: 18.87 MHz at ss_hot (code 55), 5.6 percent low. The other corners lie within 3.4 percent.
+- Cause: the positive residual loss droops ss_hot's response, so the -3 dB point falls early, and the replica's lead from charge sharing is smaller there.
+- Next: follows the loss trim.
+
+### Tuning range at ff_cold
+
+- Seen: ff_cold locks at code 0 with no range left below it, while the largest code step is already 1.7 to 1.92 percent against 2 percent.
+- Cause: the DAC's range must cover a spread of 1.72 at a fixed code, most of it R times C, which leaves no room for a larger Ilsb/I0.
+
+## First circuit, superseded
+
+These were the open notes of the first circuit. The notes above replace them.
+
 
 ### Code step at ss_cold
 
