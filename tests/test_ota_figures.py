@@ -16,9 +16,10 @@ def test_power_law_gives_its_exponent_and_first_step():
     figures = ota_figures.code_figures(power_law(0.7), cap_scale=1.0)
     assert figures["alpha_code0"] == pytest.approx(0.7, abs=1e-6)
     assert figures["alpha_mean"] == pytest.approx(0.7, abs=1e-6)
-    first = 100 * ((35 / 34) ** 0.7 - 1)
+    # The DAC's offset is 28 units, so code 0 to 1 is 28 to 29 units and code 63 is 91.
+    first = 100 * ((29 / 28) ** 0.7 - 1)
     assert figures["step_pct"] == pytest.approx(first, rel=1e-6)
-    assert figures["gm_range"] == pytest.approx((97 / 34) ** 0.7, rel=1e-6)
+    assert figures["gm_range"] == pytest.approx((91 / 28) ** 0.7, rel=1e-6)
 
 
 def test_coverage_follows_the_capacitor_corner():
