@@ -10,49 +10,69 @@ KREL is a self-calibrating fifth-order elliptic gm-C low-pass filter on IHP SG13
          | 4 unit OTAs    |   | StrongARM  |   | clock gate)        |
          +-------^--------+   +------------+   +----------+---------+
                  | vtail, vcasc                           | code (kit buffers)
-         +-------+---------------------------------------v---------+
-ibias -->| DAC: offset + 6 binary sources, master diode, cascode bias |
-         +-------+---------------------------------------------------+
-                 | vtail, vcasc to every OTA
-   inp  +--------v---------+   +-------------+   +----------------+  outp
-   inn->| source biquad    |-->| middle      |-->| load           |->outn
-        | V1, I2           |<--| biquad      |<--| integrator V3  |
-        +------------------+   | V2, I4      |   +----------------+
-                               +-------------+
+ +------+  +-----+---------------------------------------v---------+
+ | bias |->| DAC: offset + 6 binary sources, master diode, stack bias |
+ +--+---+  +-----+---------------------------------------------------+
+    |            | vtail, vcasc, vload to every OTA
+    |  inp  +----v-------------+   +-------------+   +----------------+   +--------+  outp
+    |  inn->| source biquad    |-->| middle      |-->| load           |-->| buffer |->outn
+    |       | V1, I2           |<--| biquad      |<--| integrator V3  |   +---^----+
+    |       +------------------+   | V2, I4      |   +----------------+       |
+    |                              +-------------+                            |
+    +-------------------------------------------------------------------------+
 ```
 
-The filter emulates a doubly terminated pi ladder with 17 fully differential OTAs and grounded cmim capacitors. Each OTA is a lightly degenerated NMOS pair with an NMOS cascode, PMOS current-source loads and continuous-time common-mode feedback that holds 0.80 V from `vcm`. The inner nodes carry cross-coupled cancellation cells. The design notes are in doc/design_notes.md, the review findings in doc/design_review.rst and the datasheet in doc/datasheet.md.
+The filter emulates a doubly terminated pi ladder with 19 fully differential OTAs, one for every coupling of the table, and grounded cmim capacitors of 3 pF per side. Each OTA is a lightly degenerated NMOS pair with an NMOS cascode, split PMOS loads (a long device on a fixed bias and a short one on the common-mode feedback) and continuous-time common-mode feedback that holds 0.80 V from `vcm`. The inner nodes carry cross-coupled cancellation cells. A constant-gm reference on rppd feeds the DAC, so Gm follows 1/R, and an NMOS follower buffer drives the ADC's sampler from V3. The middle biquad is drawn (layout/biquad_mid.py) and simulated extracted in its place. The design notes are in doc/design_notes.md, the review findings in doc/design_review.rst and the datasheet in doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), at the typical corner, from the run named beside it. Nothing is drawn or extracted yet. The figures at the other corners are in the datasheet.
+The figures below come from the runs named beside them: transistors with estimated wire loads, and the middle biquad extracted from its layout (C only) in `calibrate` and `main`. The runs were `signoff sim signoff/krel.toml BENCH --corner C --samples 0`, one bench at one corner, on the circuit of this commit except where a note says otherwise. CI's own figures are in its report (build/signoff/krel/report.json).
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Passband edge after calibration | 19.2 to 20.8 MHz | 19.95 MHz (code 30) | `signoff sim signoff/krel.toml calibrate --corner tt` |
-| Edge over 10 mismatch samples | 18.8 to 21.2 MHz | 19.43 to 20.59 MHz | same run |
-| Edge at code 32 before calibration | printed | 20.29 MHz | same run |
-| Passband ripple | at most 1.5 dB | 1.16 dB | same run |
-| Attenuation from 40 to 200 MHz | at least 40 dB | 47.9 dB | same run |
-| Lock time | at most 64 cycles | 55 cycles | same run |
-| Output noise, 10 Hz to 20 MHz, from .noise | at most 500 uVrms | 262 uVrms | same run |
-| THD at 100 mVpp and 2 MHz | at most -35 dBc | -49.6 dBc | `signoff sim signoff/krel.toml main --corner tt` |
-| Alias rejection, 60 MHz against 5 MHz | at least 40 dB | 49.1 dB | same run |
-| Supply power after lock | at most 2.5 mW | 0.97 mW | same run |
-| Largest Gm step between codes | at most 2 % | 1.92 % | `signoff sim signoff/krel.toml ota --corner tt` |
-| Common-mode loop phase margin | at least 45 deg | 74.7 deg | same run |
-| Headroom at code 63 | printed | 34 mV (cascode) | same run |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|---|---|
+| Locked code | printed | 18 | 44 | 3 | 55 | 0 | calibrate |
+| Passband edge (MHz) | 19.2 to 20.8 | 19.99 | 19.98 | 19.32 | 18.87 | 19.97 | calibrate |
+| Edge at code 32, uncalibrated (MHz) | printed | 22.64 | 18.35 | 25.56 | 16.79 | 28.79 | calibrate |
+| Step at the locked code (%) | printed | 1.04 | 0.64 | 1.46 | 0.36 | 1.78 | calibrate |
+| Passband ripple (dB) | at most 1.5 | 1.50 | 1.44 | 1.88 | 2.17 | 2.32 | calibrate |
+| Attenuation 40 to 200 MHz (dB) | at least 40 | 50.1 | 51.0 | 48.7 | 49.4 | 49.0 | calibrate |
+| Notch depths at the two zeros (dB) | printed | 55.6, 53.1 | 63.5, 53.4 | 52.1, 51.8 | 62.7, 51.5 | 52.8, 52.1 | calibrate |
+| Lock (cycles) | at most 64 | 50 | 50 | 50 | 50 | 50 | calibrate |
+| Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 295 | 258 | 376 | 302 | 303 | calibrate |
+| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -61.4 | -61.2 | -62.4 | -63.0 | -56.4 | main |
+| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 50.3 | 51.5 | 48.0 | 49.2 | 48.9 | main |
+| Code change after a request | at most 1 | 0 | 0 | 0 | 0 | 0 | main |
+| Supply power after lock (mW) | at most 2.5 at tt | 1.55 | 1.40 | 2.08 | 2.34 | 1.35 | main |
+| Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota |
+| Common-mode phase margin (deg) | at least 45 | 80.8 | 82.5 | 81.8 | 84.8 | 78.4 | ota |
+| Headroom window less the node swing (mV) | printed | 243 | 158 | 222 | -14 | 412 | ota |
+| Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias |
+| Node capacitance against the replica (%) | at most 1 (project) | 0.13 | 0.61 | 1.93 | 1.54 | 1.05 | nodes |
+| Replica load margin (mV) | at least 0 (project) | | 68 | | 23 | | replica |
+| Comparator offset sigma, 30 samples (mV) | at most 1.5 (project) | 0.97 | | | | | comparator |
+| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | 1.79 | 2.76 | -0.10 | 2.39 | 0.71 | biquad, extracted |
 
-The noise figure is an estimate from .noise with the code held, since ngspice has no periodic noise analysis. Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending with their best figures.
+Notes on the table:
+
+- The `main` figures of ff_hot and ss_hot come from runs a few minutes older than the others, before the replica's loads were widened. Those runs locked on codes 4 and 57.
+- The biquad figures come from `signoff run signoff/krel_biquad.toml` before the replica's loads were widened, and are measured against a lone unit OTA of the replica.
+- The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis.
+- Power per branch at tt, from `main`: filter 0.87 mW, bias block and DAC 0.41 mW, output buffer 0.28 mW, replica and comparator after lock under 1 uW.
+- The crossings of the ranges (fast and hot at 1.08 V, slow transistors with bcs passives, and so on) are in doc/crossings.md.
+
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures.
 
 ## Use
 
-KREL needs these tools on the path: `signoff` (the project's sign-off command), ngspice with Verilator support (`ngspice vlnggen`), Verilator, GNU make and Python 3 with the packages in requirements.txt. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+KREL needs these tools on the path: `signoff` (the project's sign-off command), ngspice with Verilator support (`ngspice vlnggen`), Verilator, KLayout's Python module (pinned in requirements.txt), GNU make and Python 3 with the packages in requirements.txt. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | Does |
 |---|---|
-| `make sim` | builds the logic library and the generated netlist, then runs the main bench at the typical corner and prints its figures |
-| `make test` | runs the Python tests, then `signoff run signoff/krel.toml` |
+| `make` | builds the generated netlist (ngspice measures each node's capacitance at tt), the logic library for d_cosim, the drawn middle biquad's schematic and its GDS in build/layout |
+| `make sim` | builds everything, then runs the main bench at the typical corner and prints its figures |
+| `make test` | runs the Python tests, our own LU.b and wide-metal checks on the GDS, then `signoff run` on signoff/krel.toml and signoff/krel_biquad.toml |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make layout-plot` | redraws doc/plots/biquad_mid_layout.png |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the pinned Python packages, builds from source, prints signoff/pending, runs `make test` and fails on SIGNOFF FAIL.
 
@@ -60,10 +80,12 @@ KREL needs these tools on the path: `signoff` (the project's sign-off command), 
 
 | Path | Contents |
 |---|---|
-| circuit/ | one hand-written SPICE subcircuit per block, and sizes.spice, which krel/synthesis.py generates |
+| circuit/ | one hand-written SPICE subcircuit per block, sizes.spice, which krel/synthesis.py generates, and biquad_mid_drawn.spice, the drawn cell's schematic, which layout/biquad_mid_netlist.py generates |
 | rtl/ | the calibration sequencer, its d_cosim wrapper and a function model of the kit's clock gate for Verilator |
-| bench/ | the `ota` and `main` decks, the `calibrate` command bench and the d_cosim top |
-| krel/ | ladder synthesis, measurements and the figure scripts of the benches |
+| bench/ | the decks of `ota`, `bias`, `buffer`, `comparator`, `replica`, `main` and `biquad`, the command benches `calibrate` and `nodes`, the ADC sampler and the d_cosim top |
+| layout/ | the klayout.db script of the middle biquad, its netlist generator and its picture |
+| crossings/ | the configuration of the crossing runs |
+| krel/ | ladder synthesis, measurements, the figure scripts of the benches and our own layout rule checks |
 | tests/ | tests of the measurements and the synthesis, their inputs in tests/cases, and planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, review table and plots |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design notes, review table, crossing table and plots |
