@@ -478,6 +478,13 @@ ac lin 1 {frequency} {frequency}
 
 MEASURE_FREQUENCY = 20e6
 
+# OTA inputs and outputs of each fixture kind; hold is the AC-grounded 0.80 V
+OTA_PINS = {
+    "ota_output": "hold hold {node}_p {node}_n",
+    "ota_input": "{node}_p {node}_n hold hold",
+    "ota_both": "{node}_p {node}_n {node}_n {node}_p",
+}
+
 
 def fixture_lines(name, instances):
     """One node driven by a differential AC source at 0.80 V, every other pin held at AC
@@ -487,15 +494,9 @@ def fixture_lines(name, instances):
              f"v{name}_n {name}_n 0 dc 0.8 ac -0.5"]
     for index, instance in enumerate(instances):
         label = f"x{name}_{index}"
-        if instance["kind"] == "ota_output":
-            lines.append(f"{label} hold hold {name}_p {name}_n vcm vtail vcasc vload vdd 0 ota "
-                         f"k={instance['k']:.6g}")
-        elif instance["kind"] == "ota_input":
-            lines.append(f"{label} {name}_p {name}_n hold hold vcm vtail vcasc vload vdd 0 ota "
-                         f"k={instance['k']:.6g}")
-        elif instance["kind"] == "ota_both":
-            lines.append(f"{label} {name}_p {name}_n {name}_n {name}_p vcm vtail vcasc vload vdd 0 "
-                         f"ota k={instance['k']:.6g}")
+        if instance["kind"] in OTA_PINS:
+            pins = OTA_PINS[instance["kind"]].format(node=name)
+            lines.append(f"{label} {pins} vcm vtail vcasc vload vdd 0 ota k={instance['k']:.6g}")
         elif instance["kind"] == "negres":
             lines.append(f"{label} {name}_p {name}_n vtail vcasc vdd 0 negres "
                          f"k={instance['k']:.6g}")
