@@ -7,7 +7,7 @@
 + w_load=128u l_load=4u w_follow=8u l_follow=1u
 
 * MIRROR RATIO
-* The master takes six times the DAC sum, about 40 uA per unit tail at code 32
+* The master takes six times the DAC sum, about 54 uA per unit tail at code 32 from 10 uA
 .param ratio=6
 
 * REFERENCE
@@ -59,8 +59,8 @@ xm_pbias pcascode pcascode vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p
 xm_pbias_source pcascode ref_gate vss vss sg13_lv_nmos w=4u l=8u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * MASTER DIODE
-* Four k=1 tails, so every tail mirrors it by k/4. One tail alone left vtail so soft that
-* the outputs' common mode coupled back through it, and the common-mode loop kept 22 degrees.
+* Four k=1 tails, so every tail mirrors it by k/4 and vtail stays stiff against the
+* tails' drain swings
 xm_master vtail vtail vss vss sg13_lv_nmos w=160u l=1u ng=64 as=46.4p ad=46.4p ps=321u pd=321u
 
 * CASCODE BIAS

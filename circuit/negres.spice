@@ -2,7 +2,9 @@
 
 * It copies the OTA's input stage at the pair's density (same cascode bias, tail from vtail),
 * so its negative conductance follows the code and the corner. k is the sum of the k of the
-* OTAs that drive the node, and gain sets the share of their Gm that it cancels.
+* OTAs that drive the node, and gain sets the share of their Gm that it cancels. 0.006 balances
+* the worst ripple over the corners with the middle biquad extracted: the ff corners want
+* 0.003 and ss_hot more than 0.02, since the raw loss follows 1/A and not Gm.
 
 .subckt negres outp outn vtail vcasc vdd vss k=1 gain=0.006
 

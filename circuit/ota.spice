@@ -17,7 +17,7 @@
 .param l_degen={ldu/max(k, 0.05)}
 
 * INPUT PAIR
-* 5 um / 0.5 um at about 50 uA per side sits in moderate inversion, so that its V_GS
+* 8 um / 1 um at about 45 uA per side (tt lock) sits in moderate inversion, so that its V_GS
 * still holds the pair and the cascode at ff_hot
 xm_in_p drain_p inp source_p vss sg13_lv_nmos w={w_pair} l={l_pair} ng={max(1, floor(w_pair/2.5u + 0.5))}
 + as={w_pair*0.29u} ad={w_pair*0.29u} ps={2*w_pair + 0.58u} pd={2*w_pair + 0.58u}
@@ -25,26 +25,27 @@ xm_in_n drain_n inn source_n vss sg13_lv_nmos w={w_pair} l={l_pair} ng={max(1, f
 + as={w_pair*0.29u} ad={w_pair*0.29u} ps={2*w_pair + 0.58u} pd={2*w_pair + 0.58u}
 
 * DEGENERATION
-* About 550 ohm at k=1, so g_m R/2 is near 0.14. It cuts the replica's compression and
+* About 500 ohm at k=1, so g_m R/2 is near 0.12. It cuts the replica's compression and
 * keeps Gm close to 1/R of the bias block. Below k = 0.05 it stops growing.
 xr_degen source_p source_n vss rppd w=1u l={l_degen}
 
 * SPLIT TAILS
-* 30 um / 1 um keeps the tail saturated under the pair's larger V_GS at ss_cold and the top code
+* 40 um / 1 um keeps the tail saturated under the pair's larger V_GS at ss_cold and the top code.
+* 2 um tails matched the master diode better, but their gates slowed the tail line.
 xm_tail_p source_p vtail vss vss sg13_lv_nmos w={w_tail} l={l_tail} ng={max(1, floor(w_tail/2.5u + 0.5))}
 + as={w_tail*0.29u} ad={w_tail*0.29u} ps={2*w_tail + 0.58u} pd={2*w_tail + 0.58u}
 xm_tail_n source_n vtail vss vss sg13_lv_nmos w={w_tail} l={l_tail} ng={max(1, floor(w_tail/2.5u + 0.5))}
 + as={w_tail*0.29u} ad={w_tail*0.29u} ps={2*w_tail + 0.58u} pd={2*w_tail + 0.58u}
 
 * CASCODE
-* Four times the pair's width, near weak inversion, so its saturation voltage stays small
+* Five times the pair's width, near weak inversion, so its saturation voltage stays small
 xm_casc_p outn vcasc drain_p vss sg13_lv_nmos w={w_casc} l={l_casc} ng={max(1, floor(w_casc/2.5u + 0.5))}
 + as={w_casc*0.29u} ad={w_casc*0.29u} ps={2*w_casc + 0.58u} pd={2*w_casc + 0.58u}
 xm_casc_n outp vcasc drain_n vss sg13_lv_nmos w={w_casc} l={l_casc} ng={max(1, floor(w_casc/2.5u + 0.5))}
 + as={w_casc*0.29u} ad={w_casc*0.29u} ps={2*w_casc + 0.58u} pd={2*w_casc + 0.58u}
 
 * FIXED LOADS
-* 48 um / 4 um carry three quarters of the side current from vload. The length raises the
+* 128 um / 4 um carry three quarters of the side current from vload. The length raises the
 * output resistance, and the gate sits on a stiff bias line, outside the common-mode loop.
 xm_load_p outp vload vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={max(1, floor(w_load/5u + 0.5))}
 + as={w_load*0.29u} ad={w_load*0.29u} ps={2*w_load + 0.58u} pd={2*w_load + 0.58u}
@@ -52,7 +53,7 @@ xm_load_n outn vload vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={max(1, floor
 + as={w_load*0.29u} ad={w_load*0.29u} ps={2*w_load + 0.58u} pd={2*w_load + 0.58u}
 
 * TRIM LOADS
-* 4 um / 0.5 um carry the last quarter. Their small gates keep the cmfb node's pole high.
+* 16 um / 1 um carry the last quarter. Their small gates keep the cmfb node's pole high.
 xm_trim_p outp cmfb vdd vdd sg13_lv_pmos w={w_trim} l={l_trim} ng={max(1, floor(w_trim/5u + 0.5))}
 + as={w_trim*0.29u} ad={w_trim*0.29u} ps={2*w_trim + 0.58u} pd={2*w_trim + 0.58u}
 xm_trim_n outn cmfb vdd vdd sg13_lv_pmos w={w_trim} l={l_trim} ng={max(1, floor(w_trim/5u + 0.5))}

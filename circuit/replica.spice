@@ -1,7 +1,9 @@
-* Replica integrator: four unit OTAs into 16 pF per side, precharge, integrate and enable switches
+* Replica integrator: four unit OTAs into 12 pF per side, precharge, integrate and enable switches
 
-* ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). It is trimmed at
-* the typical corner to centre the edge, so it also absorbs the switches' systematic charge.
+* ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). The ideal 1/5.03
+* would lock the replica's own Gm/C on the edge. 0.1865 is set from a tt run: it centres the
+* replica's systematic lead (the OTA outputs join the precharged capacitors at zero
+* differential) and places the decision so that the search rounds to the nearest code at tt.
 
 .subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1865 w_cap=51.6u
 
