@@ -130,9 +130,11 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
 - Next: the loss trim of the cancellation tails, searched from the replica's droop within the 64 cycles.
 
-### Edge at ss_hot
+### Edge at ss_hot (three attempts)
 
-- Seen: 18.87 MHz at ss_hot (code 55), 5.6 percent low. The other corners lie within 3.4 percent.
+- Attempt 1 (first circuit): 16.87 MHz, code 63 too slow.
+- Attempt 2: constant-gm bias, cascoded DAC, Ilsb/I0 of 1/28. ss_hot locked at code 55 with 18.67 MHz on the schematic, ripple 2.2 dB.
+- Attempt 3: replica loads on their own line, the middle biquad extracted, the divider re-centred at tt. 18.87 MHz at code 55. The other corners lie within 3.4 percent.
 - Cause: the positive residual loss droops ss_hot's response, so the -3 dB point falls early, and the replica's lead from charge sharing is smaller there.
 - Next: follows the loss trim.
 
