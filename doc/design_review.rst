@@ -131,8 +131,8 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The ADC's sampler on V3 acts like 60 uS per side.
      - high
      - Output buffer of NMOS followers (circuit/buffer.spice, 0.29 mW at tt). ``main`` loads the pins with bench/adc_sampler.spice at 60 MS/s, ``calibrate`` reads at the pins with 1 pF per side.
-     - bench ``buffer`` at every corner, ``main`` and ``calibrate``
-     - built, buffer THD -91 dBc or better at every corner
+     - project row ``buffer_thd`` (bench ``buffer``) at every corner, ``main`` and ``calibrate``
+     - met, buffer THD -91 dBc or better at every corner
    * - C9
      - The divider was trimmed so that tt's rounded-down edge lands at 19.95 MHz.
      - medium
@@ -156,13 +156,13 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - The final settle is 3 cycles. Lock takes 50 cycles. The trim is not built.
      - ``lock``, ``recalibration``
-     - met, trim pending
+     - met, trim not built (pending)
    * - V4
      - Small couplings put unsubtracted capacitance on their output nodes.
      - medium
      - Synthesis measures every node's capacitance at its operating point (krel/synthesis.py) and subtracts it from the cmim. Sense devices keep 0.5 um of length. The bench ``nodes`` prints each node against the replica's unit capacitance at every corner.
      - project row ``node_capacitance``, ``biquad_resonance``
-     - within 0.13 percent at tt, up to 1.9 percent at ff_hot, pending
+     - within 0.13 percent at tt, 1.58 at ff_hot and 1.74 at ss_hot, pending
    * - V5
      - Power was budgeted from a bias density that is not built.
      - medium

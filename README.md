@@ -26,39 +26,40 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-The figures below come from the runs named beside them: transistors with estimated wire loads, and the middle biquad extracted from its layout (C only) in `calibrate` and `main`. The runs were `signoff sim signoff/krel.toml BENCH --corner C --samples 0`, one bench at one corner, on the circuit of this commit except where a note says otherwise. CI's own figures are in its report (build/signoff/krel/report.json).
+Every figure below comes from one run of .ci/run on a clean clone of commit de5044d, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 25 minutes. The circuits have not changed since. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | Locked code | printed | 18 | 44 | 3 | 55 | 0 | calibrate |
 | Passband edge (MHz) | 19.2 to 20.8 | 19.99 | 19.98 | 19.32 | 18.87 | 19.97 | calibrate |
-| Edge at code 32, uncalibrated (MHz) | printed | 22.64 | 18.35 | 25.56 | 16.79 | 28.79 | calibrate |
-| Step at the locked code (%) | printed | 1.04 | 0.64 | 1.46 | 0.36 | 1.78 | calibrate |
+| Edge at code 32, uncalibrated (MHz) | printed | 22.64 | 18.35 | 25.56 | 16.78 | 28.79 | calibrate |
+| Edge step at the locked code (%) | printed | 1.04 | 0.64 | 1.46 | 0.36 | 1.78 | calibrate |
 | Passband ripple (dB) | at most 1.5 | 1.50 | 1.44 | 1.88 | 2.17 | 2.32 | calibrate |
 | Attenuation 40 to 200 MHz (dB) | at least 40 | 50.1 | 51.0 | 48.7 | 49.4 | 49.0 | calibrate |
 | Notch depths at the two zeros (dB) | printed | 55.6, 53.1 | 63.5, 53.4 | 52.1, 51.8 | 62.7, 51.5 | 52.8, 52.1 | calibrate |
 | Lock (cycles) | at most 64 | 50 | 50 | 50 | 50 | 50 | calibrate |
 | Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 295 | 258 | 376 | 302 | 303 | calibrate |
-| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -61.4 | -61.2 | -62.4 | -63.0 | -56.4 | main |
-| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 50.3 | 51.5 | 48.0 | 49.2 | 48.9 | main |
+| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -60.9 | -61.2 | -61.7 | -63.0 | -55.7 | main |
+| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 50.1 | 51.5 | 47.9 | 49.2 | 48.5 | main |
 | Code change after a request | at most 1 | 0 | 0 | 0 | 0 | 0 | main |
-| Supply power after lock (mW) | at most 2.5 at tt | 1.55 | 1.40 | 2.08 | 2.34 | 1.35 | main |
+| Supply power after lock (mW) | at most 2.5 at tt | 1.53 | 1.40 | 2.04 | 2.30 | 1.32 | main |
 | Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota |
 | Common-mode phase margin (deg) | at least 45 | 80.8 | 82.5 | 81.8 | 84.8 | 78.4 | ota |
 | Headroom window less the node swing (mV) | printed | 243 | 158 | 222 | -14 | 412 | ota |
 | Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias |
-| Node capacitance against the replica (%) | at most 1 (project) | 0.13 | 0.61 | 1.93 | 1.54 | 1.05 | nodes |
-| Replica load margin (mV) | at least 0 (project) | | 68 | | 23 | | replica |
-| Comparator offset sigma, 30 samples (mV) | at most 1.5 (project) | 0.97 | | | | | comparator |
-| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | 1.79 | 2.76 | -0.10 | 2.39 | 0.71 | biquad, extracted |
+| Node capacitance against the replica (%) | at most 1 (project) | 0.13 | 0.43 | 1.58 | 1.74 | 0.73 | nodes |
+| Replica load margin (mV) | at least 0 (project) | 168 | 68 | 238 | 23 | 274 | replica |
+| Comparator delay at 1 mV (ns) | at most 15 (project) | 5.1 | 7.0 | 5.0 | 9.4 | 3.5 | comparator |
+| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.16 | -0.22 | -2.97 | -0.58 | -2.19 | biquad |
+
+Over 10 mismatch samples at tt the edge lies between 19.45 and 20.49 MHz (limit 18.8 to 21.2), with lock codes from 16 to 25. The comparator's offset sigma over 30 samples at tt is 0.97 mV (project limit 1.5 mV).
 
 Notes on the table:
 
-- The `main` figures of ff_hot and ss_hot come from runs a few minutes older than the others, before the replica's loads were widened. Those runs locked on codes 4 and 57.
-- The biquad figures come from `signoff run signoff/krel_biquad.toml` before the replica's loads were widened, and are measured against a lone unit OTA of the replica.
 - The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis.
-- Power per branch at tt, from `main`: filter 0.87 mW, bias block and DAC 0.41 mW, output buffer 0.28 mW, replica and comparator after lock under 1 uW.
-- The crossings of the ranges (fast and hot at 1.08 V, slow transistors with bcs passives, and so on) are in doc/crossings.md.
+- Power per branch at tt, from `main`: filter 0.85 mW, bias block and DAC 0.40 mW, output buffer 0.28 mW, replica and comparator after lock under 1 uW.
+- The largest per-side swing of V3 during the tones is 21 to 27 mV. The `ota` bench's headroom takes 35 mV.
+- The crossings of the ranges (fast and hot at 1.08 V, slow transistors with bcs passives, and so on) are in doc/crossings.md, from `make crossings` outside CI.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures.
 
