@@ -26,7 +26,7 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit de5044d, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 25 minutes. The circuits have not changed since. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
+Every figure below comes from one run of .ci/run on a clean clone of commit f8afaac, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 25 minutes. The circuits have not changed since. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit de50
 | Node capacitance against the replica (%) | at most 1 (project) | 0.13 | 0.43 | 1.58 | 1.74 | 0.73 | nodes |
 | Replica load margin (mV) | at least 0 (project) | 168 | 68 | 238 | 23 | 274 | replica |
 | Comparator delay at 1 mV (ns) | at most 15 (project) | 5.1 | 7.0 | 5.0 | 9.4 | 3.5 | comparator |
+| Buffer THD with the sampler, 100 mVpp, 2 MHz (dBc) | at most -45 (project) | -104.5 | -95.6 | -106.5 | -90.9 | -108.8 | buffer |
 | Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.16 | -0.22 | -2.97 | -0.58 | -2.19 | biquad |
 
 Over 10 mismatch samples at tt the edge lies between 19.45 and 20.49 MHz (limit 18.8 to 21.2), with lock codes from 16 to 25. The comparator's offset sigma over 30 samples at tt is 0.97 mV (project limit 1.5 mV).
