@@ -185,7 +185,8 @@ def main():
     print(f"noise_uvrms = {held['noise_uvrms']:.2f}")
 
     # STEP AT THE LOCKED CODE
-    # The search rounds to the nearest code, so its quantisation error is half of this step.
+    # The edge step between the locked code and its neighbour bounds the search's
+    # quantisation error at this corner.
     neighbour = code + 1 if code < 63 else code - 1
     beside = response(env, neighbour, "neighbour", with_noise=False)
     step = measure.passband_edge(beside["frequency"], beside["response"]) / edge - 1

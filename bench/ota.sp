@@ -27,7 +27,8 @@ vgm_out_p gm_outp ref 0
 vgm_out_n gm_outn ref 0
 xgm gm_inp gm_inn gm_outp gm_outn vcm vtail vcasc vload vdd 0 ota k=1
 
-* COMPRESSION: 59.7 MV DIFFERENTIAL, AS AT THE REPLICA INPUT
+* COMPRESSION: 59.7 MV DIFFERENTIAL
+* The plan's replica input. The divider now gives 56 mV, so this reads a little high.
 vlarge large_d 0 0
 blarge_p large_inp 0 v = 0.8 + v(large_d)/2
 blarge_n large_inn 0 v = 0.8 - v(large_d)/2

@@ -119,6 +119,18 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: a minimum-length tail pulled the pair into strong inversion, so the latch's mismatch reached the input.
 - Fix: a weak 1 um tail, a 48 um / 1.2 um pair and 8 um / 1 um latch devices. Sigma is 0.97 mV. The decision takes 3.5 to 9.4 ns at 1 mV, and after a decision the larger gates draw 1.4 to 2.4 uA of gate current while the strobe is high.
 
+### Main bench run time
+
+- Seen: the first `main` with the ADC sampler took 20 minutes at tt.
+- Cause: the sampler's 60 MHz edges set the time step over the whole 7.7 us run.
+- Fix: the sampler tracks without switching until 5.2 us, before the relock, the power average and the tones, which were shortened to one period after settling. A run takes 8 to 13 minutes.
+
+### Buffer distortion at large swing
+
+- Seen: the output buffer gave -36 dBc at 1 Vpp differential at its input with 30 um sinks.
+- Cause: on the falling side the follower cuts off and the sink alone pulls the 1 pF sampler down within the track phase.
+- Fix: 60 um sinks. The buffer gives -45 dBc at 0.8 Vpp at the worst corner and lowest bias, and better than -90 dBc at the 100 mVpp of the THD row.
+
 ## Open
 
 ### Residual node loss over the corners (three attempts)
