@@ -80,15 +80,19 @@ layout-plot: layout
 # passives, outside CI. The figures go in build/crossings/BENCH.CORNER.log and the table in
 # doc/crossings.md is written from them.
 CROSSING_CONFIG := crossings/krel_crossings.toml
-CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := ota bias buffer nodes comparator replica
+CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs fast_wcs slow_hot_high
+CROSSING_BENCHES := ota bias buffer nodes comparator replica calibrate
 
 .PHONY: crossings
 
-crossings: all
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+# One run a target, so that make -j runs them side by side. A failed run leaves its log and
+# is reported, and the other runs go on.
+crossings: $(CROSSING_RUNS)
+
+build/crossings/%.log: all
 	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 \
-	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-	    || echo "$$bench at $$corner failed, see build/crossings/$$bench.$$corner.log"; \
-	done; done
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	  --out build/crossings/$* > $@.part 2>&1 \
+	  || echo "$* failed, see $@"; mv $@.part $@

@@ -7,11 +7,14 @@ KREL middle biquad alone: resonance of the V2 and x4 loop against a unit integra
 .include "$ROOT/circuit/replica.spice"
 .csparam k_product = {k_v2_x4*k_x4_v2}
 
-* BIAS AT CODE 30, THE TYPICAL LOCK CODE
+* BIAS AT CODE 30, NEAR THE MIDDLE OF THE RANGE
 vdd vdd 0 {vdd}
 vcm_source vcm_ref 0 0.8
 rcm vcm_ref vcm 1k
 vlevel level 0 0.8
+* TRIM AT SIX STEPS, NEAR THE TYPICAL LEVEL
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
 ibias_source vdd ibias 10u
 vb0 b0 0 0
 vb1 b1 0 {vdd}
@@ -24,7 +27,8 @@ xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd 0 dac
 * CELL
 * Its other inputs sit at 0.80 V. A differential current into V2 reads the loop's impedance,
 * which peaks at the resonance.
-xdut level level level level level level level level v2p v2n x4p x4n vcm vtail vcasc vload vdd 0 biquad_mid
+xdut level level level level level level level level v2p v2n x4p x4n vcm vtail vcasc vload
++ trim_low trim_high trim_high trim_low trim_low vdd 0 biquad_mid
 itank_p 0 v2p dc 0 ac 0.5
 itank_n 0 v2n dc 0 ac -0.5
 

@@ -16,6 +16,7 @@ RELEASE = 1210e-9         # rst_n rises between two clock edges, once the bias b
 LOCK_LIMIT_CYCLES = 64
 REFERENCE_OHMS = 100      # largest vrefp/vrefn source impedance that the datasheet allows
 MIDDLE_CODE = 32
+RESET_TRIM = 4            # the logic's trim before its first lock
 TARGET_EDGE = 20e6
 PROTOTYPE_ZEROS = (1.589, 2.387)   # transmission zeros in units of the edge
 MINIMUM_REFERENCE = 2e-6   # A; the bias block gives 8 to 15 uA when it runs
@@ -61,17 +62,24 @@ xdut inp inn outp outn vcm vrefp vrefn clk rst_n cal_req
 
 .control
 save v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 tran 0.1n {stop} 0 0.5n
 wrdata lock.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .endc
 .end
 """
 
 RESPONSE = """calibrate_response_{name}
 {includes}{supplies}
-* The bias block also has a state with no current, so its operating point is guided
+* The bias block also has a state with no current, so its operating point is guided. The
+* filter's state nodes start at their common mode, since the Newton steps otherwise wander to
+* the rails at ss_cold with a high loss trim.
 .nodeset v(xdut.xbias.pmos_gate)={pmos_gate} v(xdut.xbias.cascode_gate)=0.65
 + v(xdut.xbias.unit_gate)=0.3 v(xdut.xbias.start_gate)=0
+.nodeset v(xdut.xfilter.v1p)=0.8 v(xdut.xfilter.v1n)=0.8 v(xdut.xfilter.x2p)=0.8
++ v(xdut.xfilter.x2n)=0.8 v(xdut.xfilter.v2p)=0.8 v(xdut.xfilter.v2n)=0.8
++ v(xdut.xfilter.x4p)=0.8 v(xdut.xfilter.x4n)=0.8 v(xdut.v3p)=0.8 v(xdut.v3n)=0.8
 
 * DIFFERENTIAL INPUT
 vin_p in_p_source 0 dc 0.8 ac 0.5
@@ -79,7 +87,7 @@ rin_p in_p_source inp 50
 vin_n in_n_source 0 dc 0.8 ac 0.5 180
 rin_n in_n_source inn 50
 
-* CODE HELD, REPLICA OFF
+* CODE AND TRIM HELD, REPLICA OFF
 {code_sources}
 venable enable 0 0
 vprecharge precharge 0 0
@@ -87,7 +95,7 @@ vintegrate integrate 0 0
 vstrobe strobe 0 0
 
 xdut inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
-+ enable precharge integrate strobe slow vdd 0 krel
++ trim0 trim1 trim2 trim3 trim4 enable precharge integrate strobe slow vdd 0 krel
 
 .control
 op
@@ -135,19 +143,21 @@ def calibrate(env):
     deck = TRANSIENT.format(includes=includes, supplies=supplies, root=ROOT, vdd=env["vdd"],
                             release=RELEASE, release_end=RELEASE + 1e-9, stop=stop)
     ngspice.run(deck, env["folder"])
-    time, columns = spicedata.read_wrdata(env["folder"] / "lock.txt", 9)
+    time, columns = spicedata.read_wrdata(env["folder"] / "lock.txt", 14)
     clock, reset_n, locked = columns[0], columns[1], columns[2]
     cycles = measure.lock_cycles(time, clock, reset_n, locked, env["vdd"])
     bits = [column[-1] > env["vdd"] / 2 for column in columns[3:]]
-    code = sum(int(bit) << index for index, bit in enumerate(bits))
-    return code, cycles
+    code = sum(int(bit) << index for index, bit in enumerate(bits[:6]))
+    trim = sum(int(bit) << index for index, bit in enumerate(bits[6:]))
+    return code, trim, cycles
 
 
 # RESPONSE WITH THE CODE HELD
-def response(env, code, name, with_noise):
+def response(env, code, trim, name, with_noise):
     includes, supplies = common(env)
     sources = "\n".join(
-        f"vcode{bit} code{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)
+        [f"vcode{bit} code{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
+        + [f"vtrim{bit} trim{bit} 0 {env['vdd'] if trim >> bit & 1 else 0}" for bit in range(5)]
     )
     deck = RESPONSE.format(name=name, includes=includes, supplies=supplies,
                            code_sources=sources, pmos_gate=f"{env['vdd'] - 0.5:.3f}",
@@ -167,11 +177,12 @@ def response(env, code, name, with_noise):
 
 def main():
     env = environment()
-    code, cycles = calibrate(env)
+    code, trim, cycles = calibrate(env)
     print(f"locked_code = {code}")
+    print(f"locked_trim = {trim}")
     print(f"lock_cycles = {cycles}")
 
-    held = response(env, code, "locked", with_noise=True)
+    held = response(env, code, trim, "locked", with_noise=True)
     frequency, values = held["frequency"], held["response"]
     edge = measure.passband_edge(frequency, values)
     print(f"edge_mhz = {edge / 1e6:.4f}")
@@ -188,11 +199,11 @@ def main():
     # The edge step between the locked code and its neighbour bounds the search's
     # quantisation error at this corner.
     neighbour = code + 1 if code < 63 else code - 1
-    beside = response(env, neighbour, "neighbour", with_noise=False)
+    beside = response(env, neighbour, trim, "neighbour", with_noise=False)
     step = measure.passband_edge(beside["frequency"], beside["response"]) / edge - 1
     print(f"lock_step_pct = {100 * abs(step):.3f}")
 
-    middle = response(env, MIDDLE_CODE, "middle", with_noise=False)
+    middle = response(env, MIDDLE_CODE, RESET_TRIM, "middle", with_noise=False)
     edge = measure.passband_edge(middle["frequency"], middle["response"])
     print(f"edge_uncal_mhz = {edge / 1e6:.4f}")
 

@@ -14,14 +14,18 @@ aslow [slow] [slow_d] krel_input_bridge
 * LOGIC
 * The deck defines .param vdd and the d_cosim model krel_logic, because only the deck
 * knows the library path. Element 0 of a d_cosim vector is the MSB of the Verilog
-* vector, so the outputs run from code5 down to code0.
+* vector, so the outputs run from code5 down to code0, then trim4 down to trim0.
 alogic [clk_d rst_n_d cal_req_d slow_d]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d locked_d enable_d precharge_d integrate_d strobe_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ locked_d enable_d precharge_d integrate_d strobe_d]
 + krel_logic
 
 * OUTPUT BRIDGES
 acode [code0_d code1_d code2_d code3_d code4_d code5_d]
 + [code0_source code1_source code2_source code3_source code4_source code5_source]
++ krel_output_bridge
+atrim [trim0_d trim1_d trim2_d trim3_d trim4_d]
++ [trim0_source trim1_source trim2_source trim3_source trim4_source]
 + krel_output_bridge
 acontrol [locked_d enable_d precharge_d integrate_d strobe_d]
 + [locked_source enable_source precharge_source integrate_source strobe_source]
@@ -36,6 +40,11 @@ rcode2 code2_source code2 100
 rcode3 code3_source code3 100
 rcode4 code4_source code4 100
 rcode5 code5_source code5 100
+rtrim0 trim0_source trim0 100
+rtrim1 trim1_source trim1 100
+rtrim2 trim2_source trim2 100
+rtrim3 trim3_source trim3 100
+rtrim4 trim4_source trim4 100
 rlocked locked_source locked 100
 renable enable_source enable 100
 rprecharge precharge_source precharge 100
@@ -44,6 +53,6 @@ rstrobe strobe_source strobe 100
 
 * ANALOG TOP
 xkrel inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
-+ enable precharge integrate strobe slow vdd vss krel
++ trim0 trim1 trim2 trim3 trim4 enable precharge integrate strobe slow vdd vss krel
 
 .ends krel_cosim

@@ -18,6 +18,11 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
 xdac ibias b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd 0 dac
 
 * GM: OUTPUTS HELD AT 0.80 V
@@ -51,7 +56,7 @@ xv2_b ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_v1}
 xv2_c ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_x2}
 xv2_d ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_x4}
 xv2_e ref ref v2p v2n vcm vtail vcasc vload vdd 0 ota k={k_v2_v3}
-xv2_neg v2p v2n vtail vcasc vdd 0 negres k={k_v2_vin + k_v2_v1 + k_v2_x2 + k_v2_x4 + k_v2_v3}
+xv2_neg v2p v2n vtail vcasc trim0 trim1 trim2 trim3 trim4 vdd 0 negres k={k_v2_vin + k_v2_v1 + k_v2_x2 + k_v2_x4 + k_v2_v3}
 xv2_read_a v2p v2n ref ref vcm vtail vcasc vload vdd 0 ota k={k_x2_v2}
 xv2_read_b v2p v2n ref ref vcm vtail vcasc vload vdd 0 ota k={k_x4_v2}
 cv2_p v2p 0 {c_node}
@@ -61,7 +66,7 @@ iv2_n 0 v2n dc 0 ac -0.5
 
 xx4_a ref ref x4p x4n vcm vtail vcasc vload vdd 0 ota k={k_x4_v2}
 xx4_b ref ref x4p x4n vcm vtail vcasc vload vdd 0 ota k={k_x4_v3}
-xx4_neg x4p x4n vtail vcasc vdd 0 negres k={k_x4_v2 + k_x4_v3}
+xx4_neg x4p x4n vtail vcasc trim0 trim1 trim2 trim3 trim4 vdd 0 negres k={k_x4_v2 + k_x4_v3}
 xx4_read_a x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v1_x4}
 xx4_read_b x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v2_x4}
 xx4_read_c x4p x4n ref ref vcm vtail vcasc vload vdd 0 ota k={k_v3_x4}
@@ -84,8 +89,8 @@ xv1_b ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_v1}
 xv1_c ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_x2}
 xv1_d ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_x4}
 xv1_e ref ref drive_p drive_n vcm vtail vcasc vload vdd 0 ota k={k_v1_v3}
-xload_p load_p load_p_lead 0 rppd w=10u l=1.3u
-xload_n load_n load_n_lead 0 rppd w=10u l=1.3u
+xload_p load_p load_p_lead 0 rppd w=10u l=1.6u
+xload_n load_n load_n_lead 0 rppd w=10u l=1.6u
 xcap_p load_p_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
 xcap_n load_n_lead 0 cap_cmim w={w_cap_v1} l={w_cap_v1}
 xw_load_p load_p 0 cparasitic c=40f
@@ -176,6 +181,38 @@ foreach code 0 32 63
     end
     let bit = bit + 1
   end
+  * loss trim as the logic's table sets it after a lock on this code
+  let level = 1
+  if $code = 0
+    let level = 0
+  end
+  if $code = 32
+    let level = 9
+  end
+  if $code = 63
+    let level = 30
+  end
+  let bit = 0
+  while bit < 5
+    let value = supply * (floor(level / 2^bit) - 2 * floor(level / 2^(bit + 1)))
+    if bit = 0
+      alter vtrim0 dc = value
+    end
+    if bit = 1
+      alter vtrim1 dc = value
+    end
+    if bit = 2
+      alter vtrim2 dc = value
+    end
+    if bit = 3
+      alter vtrim3 dc = value
+    end
+    if bit = 4
+      alter vtrim4 dc = value
+    end
+    let bit = bit + 1
+  end
+  print level
   op
   let margin_load_code$code = @n.xgm.xm_load_p.nsg13_lv_pmos[vsat]
   let margin_trim_code$code = @n.xgm.xm_trim_p.nsg13_lv_pmos[vsat]

@@ -10,12 +10,12 @@ xx4_v3 x4p x4n v3p v3n vcm vtail vcasc vload vdd vss ota k={k_v3_x4}
 xv3_v3 v3p v3n v3n v3p vcm vtail vcasc vload vdd vss ota k={k_v3_v3}
 
 * CAPACITORS
-* A 41 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
+* A 50 ohm poly resistor in series with each cmim adds phase lead that cancels the OTAs'
 * excess phase near the edge, which would otherwise act as negative loss and peak the response.
 xc_v3p v3p_lead vss cap_cmim w={w_cap_v3} l={w_cap_v3}
-xr_v3p v3p v3p_lead vss rppd w=10u l=1.3u
+xr_v3p v3p v3p_lead vss rppd w=10u l=1.6u
 xc_v3n v3n_lead vss cap_cmim w={w_cap_v3} l={w_cap_v3}
-xr_v3n v3n v3n_lead vss rppd w=10u l=1.3u
+xr_v3n v3n v3n_lead vss rppd w=10u l=1.6u
 
 * WIRE LOADS
 xw_v3p v3p vss cparasitic c=40f

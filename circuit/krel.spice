@@ -1,10 +1,10 @@
 * KREL analog top: filter, DAC, replica, comparator and the standard-cell drivers
 
-* The calibration logic sits outside this cell. Its outputs (code, enable, precharge,
+* The calibration logic sits outside this cell. Its outputs (code, trim, enable, precharge,
 * integrate, strobe) enter through kit standard cells, and the decision leaves through one.
 
 .subckt krel inp inn outp outn vcm vrefp vrefn code0 code1 code2 code3 code4 code5
-+ enable precharge integrate strobe slow vdd vss
++ trim0 trim1 trim2 trim3 trim4 enable precharge integrate strobe slow vdd vss
 
 * CODE DRIVERS
 xdrv_b0 b0 code0 vdd vss sg13g2_buf_2
@@ -13,6 +13,13 @@ xdrv_b2 b2 code2 vdd vss sg13g2_buf_2
 xdrv_b3 b3 code3 vdd vss sg13g2_buf_2
 xdrv_b4 b4 code4 vdd vss sg13g2_buf_2
 xdrv_b5 b5 code5 vdd vss sg13g2_buf_2
+
+* TRIM DRIVERS
+xdrv_t0 t0 trim0 vdd vss sg13g2_buf_1
+xdrv_t1 t1 trim1 vdd vss sg13g2_buf_1
+xdrv_t2 t2 trim2 vdd vss sg13g2_buf_1
+xdrv_t3 t3 trim3 vdd vss sg13g2_buf_1
+xdrv_t4 t4 trim4 vdd vss sg13g2_buf_1
 
 * REPLICA PHASE DRIVERS
 xdrv_en enable_drv enable vdd vss sg13g2_buf_2
@@ -26,7 +33,7 @@ xbias vdd vss dac_reference buffer_reference bias
 xdac dac_reference b0 b1 b2 b3 b4 b5 vcm vtail vcasc vload vdd vss dac
 
 * FILTER
-xfilter inp inn v3p v3n vcm vtail vcasc vload vdd vss filter
+xfilter inp inn v3p v3n vcm vtail vcasc vload t0 t1 t2 t3 t4 vdd vss filter
 
 * OUTPUT BUFFER
 xbuffer v3p v3n outp outn buffer_reference vdd vss buffer

@@ -1,11 +1,12 @@
 * Replica integrator: four unit OTAs into 12 pF per side, precharge, integrate and enable switches
 
 * ratio is the tap fraction of the divider, (tap_p - tap_n)/(vrefp - vrefn). The ideal 1/5.03
-* would lock the replica's own Gm/C on the edge. 0.1865 is set from a tt run: it centres the
-* replica's systematic lead (the OTA outputs join the precharged capacitors at zero
-* differential) and places the decision so that the search rounds to the nearest code at tt.
+* would lock the replica's own Gm/C on the edge. 0.1845 is set from calibrate runs at the five
+* corners: it centres the replica's systematic lead (the OTA outputs join the precharged
+* capacitors at zero differential) between the corners and places the decision so that the
+* search rounds to the nearest code.
 
-.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1865 w_cap=51.6u
+.subckt replica vrefp vrefn vcm vtail vcasc enable precharge integrate outp outn vdd vss ratio=0.1845 w_cap=51.6u
 
 * DIVIDER GEOMETRY
 .param l_total=70u
@@ -37,7 +38,8 @@ xm_load_pair vload_replica vcm load_source vss sg13_lv_nmos w=6u l=1u ng=2 as=1.
 xm_load_tail load_source rep_tail vss vss sg13_lv_nmos w=30u l=1u ng=12 as=8.7p ad=8.7p ps=60.6u pd=60.6u
 
 * NODE COMPENSATION
-xneg outp outn rep_tail vcasc vdd vss negres k=4
+* Fixed at six steps. The divider ratio centres the lead that the replica's residual loss gives.
+xneg outp outn rep_tail vcasc vss vdd vdd vss vss vdd vss negres k=4
 
 * CAPACITORS
 xc_outp1 outp vss cap_cmim w={w_cap} l={w_cap}

@@ -1,7 +1,7 @@
 KREL design review
 ==================
 
-The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the runs named in the README and in signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
+The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the runs named in the README and in signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +76,9 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - S5
      - The planned trim of the cancellation cannot be read by a comparator that decides only the sign at zero, and would not fit in 64 cycles.
      - medium
-     - The trim is not built. Its design must subtract the starting voltage before the comparator and fit within the lock budget.
-     - ``ripple`` and ``lock`` at every corner with the trim searched, once built
-     - listed in signoff/pending
+     - A 5-bit trim of every cancellation cell's tail, set by the logic from the locked code through a table, so it takes no lock cycles and needs no second reading of the comparator. A droop search was simulated and not built, since its null sits 0.012 to 0.041 above the ripple's optimum, depending on the corner (design notes).
+     - ``ripple``, ``edge`` and ``lock`` at every corner, ``locked_trim`` of ``calibrate``
+     - met at the five corners, the supply is not seen (L1)
    * - S6
      - The search ends on the highest code that is still too slow, so the error runs from zero to one step low.
      - medium
@@ -90,7 +90,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - high
      - A constant-gm reference on rppd (circuit/bias.spice) feeds the DAC. The DAC's own ratio errors (unit drain voltage, PMOS mirror at the supply) were first larger than the bias block's gain and are now cascoded away to about 3 percent, most of it between the master diode and the tails. The spread at code 32 fell from 1.91 to 1.72 against an R times C spread of 1.51. Ilsb/I0 is 1/28 and the mirror ratio places ss_hot at code 55 and ff_cold at code 0.
      - ``edge`` with ``locked_code`` at every corner, ``bias_startup``, ``coverage_top`` and ``coverage_bottom`` of ``ota``
-     - edge met at four corners, ss_hot 5.6 percent low (pending), ff_cold at code 0 with no margin left
+     - edge met at the five corners (19.4 to 20.0 MHz), ff_cold at code 0 with no margin left
    * - C2
      - The cascode bias did not split the pair's V_GS, so the cascode sat 137 mV below saturation at ff_hot.
      - high
@@ -100,9 +100,9 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - C3
      - The residual loss at V2 follows neither corner nor code, and ripple is 1.72 to 2.45 dB at four corners.
      - high
-     - Split loads (128 um / 4 um on a fixed bias, 16 um / 1 um trim on the CMFB) and the stack bias raised the gain at tt and the cold corners, but the raw loss still spreads three to four times over the corners (the PMOS loads near saturation at 1.08 V and 105 C). No single cancellation gain serves both ends (0.003 at ff, above 0.02 at ss_hot). Three attempts are recorded in the design notes. The loss trim of S5 is the next step.
-     - ``ripple`` at every corner, ``loss_v2_code*``, ``loss_x4_code*`` and ``dc_gain_db_code*`` of ``ota``
-     - open after three attempts, met at tt and ss_cold, pending
+     - Split loads (128 um / 4 um on a fixed bias, 16 um / 1 um trim on the CMFB) and the stack bias raised the gain at tt and the cold corners, but the raw loss still spreads three to four times over the corners (the PMOS loads near saturation at 1.08 V and 105 C). After three attempts with one cancellation gain, the loss trim of S5 sets the gain per lock code.
+     - ``ripple`` at every corner, ``loss_v2_code*``, ``loss_x4_code*`` and ``dc_gain_db_code*`` of ``ota`` with the table's trim
+     - met at the five corners
    * - C4
      - With the couplings under 0.01 dropped, the zeros leave the j axis and the stopband falls to 47.9 dB.
      - medium
@@ -136,15 +136,15 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - C9
      - The divider was trimmed so that tt's rounded-down edge lands at 19.95 MHz.
      - medium
-     - ``calibrate`` prints each corner's step at the locked code (``lock_step_pct``) and its edge error. The divider still centres the replica's systematic lead at tt together with the rounding.
+     - ``calibrate`` prints each corner's step at the locked code (``lock_step_pct``) and its edge error. The divider ratio (0.1845) now centres the replica's systematic lead over the five corners together with the rounding.
      - ``edge`` with ``lock_step_pct`` at every corner
-     - half-step placement not separated from the tt centring, pending
+     - half-step placement not separated from the centring, pending
    * - V1
      - 45 dB of OTA gain is out of reach at ff_hot and at the ss_hot top code.
      - high
-     - Accepted. The gain is 36 to 42 dB at the lock codes of tt, the cold corners and ff_hot, and 30 to 33 dB at ss_hot's lock code. The residual loss binds (C3).
+     - Accepted. The gain is 36 to 42 dB at the lock codes of tt, the cold corners and ff_hot, and 30 to 33 dB at ss_hot's lock code. The loss trim cancels the rest (C3, S5).
      - ``dc_gain_db_code*`` of ``ota``, ``ripple``
-     - open with C3
+     - met with the trim
    * - V2
      - Longer loads would cost the common-mode loop its margin.
      - high
@@ -154,9 +154,9 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - V3
      - A loss trim does not fit in 64 cycles, and the final settle of 8 cycles wastes 5.
      - medium
-     - The final settle is 3 cycles. Lock takes 50 cycles. The trim is not built.
+     - The final settle is 3 cycles. The trim is read from a table at the last decision, so lock stays at 50 cycles.
      - ``lock``, ``recalibration``
-     - met, trim not built (pending)
+     - met
    * - V4
      - Small couplings put unsubtracted capacitance on their output nodes.
      - medium
@@ -169,3 +169,15 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The pair's density rose for C2, so the tails carry about 50 uA per unit at tt. Power is printed per branch in ``main``.
      - ``power`` at tt
      - see README
+   * - L1
+     - The loss trim follows the locked code, and the code does not move with the supply while the raw loss does. At ss, 105 C and 1.32 V the table's trim cancels too much.
+     - high
+     - None yet. The crossing slow_hot_high runs ``calibrate`` at that point. A search around the table's entry, or a supply comparison during the wake cycles, would see the supply (design notes, "Loss trim and the supply").
+     - ``calibrate`` at the crossings (doc/crossings.md)
+     - open, listed in signoff/pending
+   * - L2
+     - V3 crosses the drawn middle biquad with about 150 fF of wiring per side that synthesis did not subtract, so the extracted filter rippled 0.2 to 0.3 dB more than its schematic.
+     - medium
+     - The middle biquad's schematic carries V3's extracted wiring as a wire load, and synthesis takes it off V3's cmim.
+     - ``ripple`` at every corner with the cell extracted
+     - fixed

@@ -498,7 +498,8 @@ def fixture_lines(name, instances):
             pins = OTA_PINS[instance["kind"]].format(node=name)
             lines.append(f"{label} {pins} vcm vtail vcasc vload vdd 0 ota k={instance['k']:.6g}")
         elif instance["kind"] == "negres":
-            lines.append(f"{label} {name}_p {name}_n vtail vcasc vdd 0 negres "
+            # trim at six steps, near the typical level
+            lines.append(f"{label} {name}_p {name}_n vtail vcasc low high high low low vdd 0 negres "
                          f"k={instance['k']:.6g}")
         elif instance["kind"] == "wire":
             lines.append(f"{label}_p {name}_p 0 cparasitic c={instance['c']:.6g}")
@@ -512,7 +513,7 @@ def fixture_lines(name, instances):
                          f"vdd 0 replica w_cap={instance.get('side', 1e-6):.6g}")
         elif instance["kind"] == "cmim":
             for side in "pn":
-                lines.append(f"{label}_r{side} {name}_{side} {label}_lead_{side} 0 rppd w=10u l=1.3u")
+                lines.append(f"{label}_r{side} {name}_{side} {label}_lead_{side} 0 rppd w=10u l=1.6u")
                 lines.append(f"{label}_c{side} {label}_lead_{side} 0 cap_cmim "
                              f"w={instance['side']:.6g} l={instance['side']:.6g}")
         else:

@@ -52,6 +52,8 @@ CHANNEL_MARGIN = 0.6
 PMOS_MARGIN = 1.0         # channel to the PMOS row's well
 STRIP_GAP = 3.0
 STRIP_LENGTH = 250.0      # groups are dealt into strips of about this length
+NARROW = 0.5              # NMOS fingers below this width take their vias under the active
+NARROW_DROP = 0.45        # from the active's lower edge to those vias
 POLY_CONTACT = 0.16
 POLY_BAR = (0.17, 0.48)   # gate bar beyond the diffusion, overlapping the PCell's 0.18 end
 METAL1_BAR = (0.19, 0.48)
@@ -173,9 +175,17 @@ class Builder:
             else:
                 if pmos:
                     self.stack_to_metal4(centre, middle)
+                    terminals.setdefault(net, []).append((centre, middle))
+                elif finger_width < NARROW:
+                    # A via pad on a narrow finger falls short of Metal1's area and
+                    # reaches the gate bar, so the strip runs down to a via below.
+                    low = activ[1] - NARROW_DROP
+                    self.box(METAL1, metal[0], low, metal[2], metal[3])
+                    self.via1(centre, low)
+                    terminals.setdefault(net, []).append((centre, low))
                 else:
                     self.via1(centre, middle)
-                terminals.setdefault(net, []).append((centre, middle))
+                    terminals.setdefault(net, []).append((centre, middle))
 
         # gate bar on the channel side, contacted over every finger
         sign = -1 if pmos else 1
@@ -190,6 +200,12 @@ class Builder:
         for finger in fingers:
             self.square(CONT, (finger[0] + finger[2]) / 2, contact, POLY_CONTACT)
         metal = [edge + sign * d for d in METAL1_BAR]
+        if not pmos and finger_width < NARROW:
+            # the PCell widens a narrow finger's diffusion at its contacts, and their
+            # Metal1 reaches past the active toward the bar
+            reach = max(m[3] for m in metals) + 0.18 - metal[0]
+            if reach > 0:
+                metal = [metal[0] + reach, metal[1] + reach]
         first = (fingers[0][0] + fingers[0][2]) / 2
         last = (fingers[-1][0] + fingers[-1][2]) / 2
         half = max(0.145, (0.32 - (last - first)) / 2)

@@ -286,7 +286,7 @@ def drawn_text(ports, devices):
 
 # EXTRACTED WIRING
 
-WIRED_NODES = ["v2", "x4"]
+WIRED_NODES = ["v2", "x4", "v3"]
 
 
 def node_wiring(text, node):

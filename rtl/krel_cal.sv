@@ -8,6 +8,7 @@ module krel_cal #(
   input  logic       cal_req,
   input  logic       slow,
   output logic [5:0] code,
+  output logic [4:0] trim,
   output logic       locked,
   output logic       enable,
   output logic       precharge,
@@ -19,6 +20,17 @@ module krel_cal #(
   // two clock periods and low for at least two clock periods between requests.
 
   typedef enum logic [1:0] {IDLE, WAKE, SEARCH, SETTLE} state_t;
+
+  // LOSS TRIM TABLE
+  // The cancellation's trim follows the locked code, since a slow corner needs a high code
+  // and, with its lower OTA gain, more cancellation. One entry per eighth of the code range,
+  // from calibrate runs at the five corners with the middle biquad extracted. Code 0 is the
+  // fast and cold end, which wants no cancellation.
+  localparam logic [4:0] TRIM_TABLE [8] = '{5'd1, 5'd3, 5'd4, 5'd6, 5'd9, 5'd14, 5'd26, 5'd30};
+
+  function automatic logic [4:0] trim_for(input logic [5:0] locked_code);
+    trim_for = (locked_code == 6'd0) ? 5'd0 : TRIM_TABLE[locked_code[5:3]];
+  endfunction
 
   // PHASES OF ONE BIT
   // Cycles 0 to 2 settle the new code, cycle 3 precharges, cycle 4
@@ -91,6 +103,7 @@ module krel_cal #(
       count     <= '0;
       trial     <= '0;
       code      <= 6'd32;
+      trim      <= 5'd4;
       locked    <= 1'b0;
       enable    <= 1'b0;
       precharge <= 1'b0;
@@ -138,6 +151,7 @@ module krel_cal #(
             trial <= trial >> 1;
             code  <= (slow ? code : (code & ~trial)) | (trial >> 1);
             if (trial[0]) begin
+              trim      <= trim_for(slow ? code : (code & ~trial));
               // The replica's tails leave the shared gate line here, so the
               // final settle also absorbs their switching kick.
               state     <= SETTLE;

@@ -1,14 +1,16 @@
 // One input vector and one output vector, since vlnggen reorders ports.
 module krel_cal_cosim (
   input  logic [3:0]  digital_in,
-  output logic [10:0] digital_out
+  output logic [15:0] digital_out
 );
 
   // Element 0 of a d_cosim vector is the MSB of the Verilog vector, so the
   // instance lists [clk rst_n cal_req slow] and
-  // [code5 code4 code3 code2 code1 code0 locked enable precharge integrate strobe].
+  // [code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0 locked enable
+  // precharge integrate strobe].
 
   logic [5:0] code;
+  logic [4:0] trim;
   logic       locked;
   logic       enable;
   logic       precharge;
@@ -21,6 +23,7 @@ module krel_cal_cosim (
     .cal_req   (digital_in[1]),
     .slow      (digital_in[0]),
     .code      (code),
+    .trim      (trim),
     .locked    (locked),
     .enable    (enable),
     .precharge (precharge),
@@ -28,6 +31,6 @@ module krel_cal_cosim (
     .strobe    (strobe)
   );
 
-  assign digital_out = {code, locked, enable, precharge, integrate, strobe};
+  assign digital_out = {code, trim, locked, enable, precharge, integrate, strobe};
 
 endmodule

@@ -20,7 +20,7 @@ The figures here come from transistors with estimated wire loads, with the middl
 
 ## Operation
 
-After `rst_n` is released, the logic synchronises it, wakes the replica and the comparator for eight cycles and then searches the six code bits from the MSB. Each bit takes six cycles: three for the new code to settle while the replica is precharged, then one more of precharge, one of integration and one for the comparator's decision. A final settle of three cycles precedes `locked`. Lock takes 50 cycles at every corner, against the limit of 64.
+After `rst_n` is released, the logic synchronises it, wakes the replica and the comparator for eight cycles and then searches the six code bits from the MSB. Each bit takes six cycles: three for the new code to settle while the replica is precharged, then one more of precharge, one of integration and one for the comparator's decision. At the last decision the logic also sets the 5-bit loss trim of the cancellation cells from the locked code, through a table in rtl/krel_cal.sv, so the trim adds no cycles. A final settle of three cycles precedes `locked`. Lock takes 50 cycles at every corner, against the limit of 64.
 
 The bias block starts on its own from the supply ramp and settles within 1.2 us of a 100 ns ramp. `rst_n` must be released at least 1.2 us after the supply reaches 1.08 V.
 

@@ -14,7 +14,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: the first whole-filter AC run at tt peaked near the edge, well beyond the 1 dB ripple of the ideal table.
 - Cause: the OTAs' inner poles add about 0.9 degrees of excess phase at 20 MHz, which acts as negative loss at the high-Q nodes.
-- Fix: every cmim has a series rppd resistor (w 10 um, l 1.3 um, 41 ohm at tt) whose zero gives back the phase. Ripple at tt is now 1.16 dB after calibration.
+- Fix: every cmim has a series rppd resistor whose zero gives back the phase. It was 1.3 um long (41 ohm at tt) and is now 1.6 um (about 50 ohm), since the extracted cell adds excess phase of its own (see "Peaking at ff_cold with the cell extracted").
 
 ### Node parasitics of large input pairs
 
@@ -105,7 +105,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: the replica ran about 7 percent ahead of the filter at tt once its loads were widened.
 - Cause: the OTA outputs rest at zero differential while the capacitors are precharged, so joining them at the start of the integration moves the start toward zero by the ratio of the output capacitance to the total.
-- Fix: none in the circuit. The divider ratio (0.1865) centres this lead at tt. It moves with the ratio of junction to cmim capacitance over the corners, and that shows in the edge at the hot corners.
+- Fix: none in the circuit. The divider ratio centres this lead. It moves with the ratio of junction to cmim capacitance over the corners, and that shows in the edge at the hot corners. The ratio is now 0.1845, set from calibrate runs at the five corners so that tt lands near 20.0 MHz and the hot corners stay above 19.4 MHz.
 
 ### Wire estimates of the drawn cell
 
@@ -131,29 +131,68 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: on the falling side the follower cuts off and the sink alone pulls the 1 pF sampler down within the track phase.
 - Fix: 60 um sinks. The buffer gives -45 dBc at 0.8 Vpp at the worst corner and lowest bias, and better than -90 dBc at the 100 mVpp of the THD row.
 
+### Loss trim searched from the replica's droop
+
+- Seen: we built the plan's droop measurement on a copy of the replica in scratch decks. The capacitors start at zero, the OTAs integrate the divider's input for one cycle, and then for one more with their outputs crossed, so the OTAs' offset cancels and the result is the loss times the swing. Its null lies at a cancellation gain of 0.028 to 0.063 of the first cancellation cell at the lock codes, against the 0.003 to 0.025 that the ripple wants of the same cell. The gap is 0.025 at tt and 0.041 at ff_hot at full swing, and 0.012 to 0.027 at a quarter of the swing.
+- Cause: the OTA outputs' capacitance shares its charge with the capacitors when the outputs cross, and the loss over a 150 mV swing exceeds the small-signal loss. Neither follows the corner in the way the filter's small-signal loss and excess phase do.
+- Fix: we did not build the droop search. Its error of 0.006 or more over the corners is wider than the ripple's window at the ff corners, which is about 0.002.
+
+### Residual node loss over the corners
+
+- Seen: ripple 1.88 dB at ff_hot, 2.17 dB at ss_hot and 2.32 dB at ff_cold with one cancellation gain at every corner (three attempts, below under "Superseded attempts").
+- Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
+- Fix: the loss trim. Each cancellation cell's tail is 0 to 31 equal units of 0.15 um at the OTA tail's density, in binary slices behind switches, under a weakly inverted cross-coupled pair of fixed size. The calibration logic sets the 5-bit trim from the locked code through a table of eight entries (rtl/krel_cal.sv), so the trim costs no lock cycles. The entries come from AC sweeps of the trim at each corner's lock code with the middle biquad extracted. Ripple is 1.10 to 1.34 dB at the five corners in calibrate runs with the cell extracted.
+
+### Edge at ss_hot
+
+- Seen: 18.87 MHz at code 55 with one cancellation gain (three attempts, below).
+- Cause: the positive residual loss drooped ss_hot's response, so the -3 dB point fell early.
+- Fix: the loss trim raises ss_hot's edge to 19.4 MHz, and the divider ratio now centres the five corners rather than tt alone.
+
+### V3 through the drawn cell
+
+- Seen: with the middle biquad extracted, ripple rose by 0.2 to 0.3 dB at every corner against its schematic.
+- Cause: V3 crosses the drawn cell to reach its two OTAs. The route runs beside its own complement (49 fF) and along vcasc (50 fF), about 150 fF per side, which synthesis did not take off V3's cmim.
+- Fix: circuit/biquad_mid.spice carries V3's extracted wiring as a wire load, so synthesis subtracts it, and the drawn schematic drops it like the others. `layout/biquad_mid_netlist.py --wiring` prints V3 beside V2 and x4.
+
+### Peaking at ff_cold with the cell extracted
+
+- Seen: ff_cold peaked to 1.50 dB of ripple with no cancellation at all, extracted, against 1.22 dB on the schematic.
+- Cause: the extracted cell adds capacitance on the OTAs' inner nodes, whose excess phase acts as negative loss. ff_cold has the least raw loss to hide it.
+- Fix: the lead resistors grew from 1.3 um to 1.6 um. ff_cold gives 1.34 dB.
+
+### Operating point of the held response at ss_cold
+
+- Seen: with the trim at 14, the held response at ss_cold fell back to a transient operating point.
+- Cause: the Newton steps took the terminated nodes' lead resistors to the rails. The solution that the transient found is the balanced one.
+- Fix: calibrate sets a nodeset of 0.80 V on the filter's state nodes.
+
 ## Open
 
-### Residual node loss over the corners (three attempts)
+### Loss trim and the supply
 
-- Seen: ripple 1.50 dB at tt and 1.44 dB at ss_cold, but 1.88 dB at ff_hot (peaking), 2.17 dB at ss_hot (droop) and 2.32 dB at ff_cold (peaking), with the middle biquad extracted.
-- Attempt 1 (first circuit): 1 um loads, cancellation as a fixed share of Gm. Ripple 1.72 to 2.45 dB at four corners.
-- Attempt 2: split 4 um loads, a stack bias that keeps both the pair and the cascode near saturation, C of 3 pF. The gain rose to 36 to 42 dB at the lock codes of most corners, but ss_hot's lock code leaves 30 to 33 dB.
-- Attempt 3: a sweep of the cancellation gain and of the load width. The ripple at each corner is met only with a gain of 0.003 at the ff corners, 0.006 at tt and above 0.02 at ss_hot. Loads three times wider raise the gain at ss_hot by only 5 dB, since the PMOS at 1.08 V and 105 C stays near saturation.
-- Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
-- Next: the loss trim of the cancellation tails, searched from the replica's droop within the 64 cycles.
-
-### Edge at ss_hot (three attempts)
-
-- Attempt 1 (first circuit): 16.87 MHz, code 63 too slow.
-- Attempt 2: constant-gm bias, cascoded DAC, Ilsb/I0 of 1/28. ss_hot locked at code 55 with 18.67 MHz on the schematic, ripple 2.2 dB.
-- Attempt 3: replica loads on their own line, the middle biquad extracted, the divider re-centred at tt. 18.87 MHz at code 55. The other corners lie within 3.4 percent.
-- Cause: the positive residual loss droops ss_hot's response, so the -3 dB point falls early, and the replica's lead from charge sharing is smaller there.
-- Next: follows the loss trim.
+- Seen: the table sets the trim from the code, and the code does not move with the supply, while the raw loss does. At the crossing slow_hot_high (ss, 1.32 V, 105 C) the table's trim of 26 cancels too much and the ripple is 2.69 dB, and at fast_hot_low (ff, 1.08 V, 105 C) the trim of 1 leaves 1.56 dB and the edge at 18.83 MHz (doc/crossings.md, schematic). In scratch AC runs with the cell extracted at ss_hot's code, a trim of 8 gives 1.20 dB at 1.32 V, and tt's code and trim stay within 1.31 dB at 1.08 V and 1.32 V.
+- Cause: the raw loss comes mostly from the PMOS loads near saturation, so it depends on the supply's headroom as much as on process and temperature.
+- Next: a trim that sees the supply. The droop measurement followed the supply at a fixed corner to within 0.004 at a quarter of the swing, so a search around the table's entry is a candidate, and so is a supply comparison against vrefp during the wake cycles.
 
 ### Tuning range at ff_cold
 
 - Seen: ff_cold locks at code 0 with no range left below it, while the largest code step is already 1.7 to 1.92 percent against 2 percent.
 - Cause: the DAC's range must cover a spread of 1.72 at a fixed code, most of it R times C, which leaves no room for a larger Ilsb/I0.
+
+## Superseded attempts
+
+### Residual node loss, attempts 1 to 3
+
+- Attempt 1 (first circuit): 1 um loads, cancellation as a fixed share of Gm. Ripple 1.72 to 2.45 dB at four corners.
+- Attempt 2: split 4 um loads, a stack bias that keeps both the pair and the cascode near saturation, C of 3 pF. The gain rose to 36 to 42 dB at the lock codes of most corners, but ss_hot's lock code leaves 30 to 33 dB.
+- Attempt 3: a sweep of the cancellation gain and of the load width. The ripple at each corner is met only with a gain of 0.003 at the ff corners, 0.006 at tt and above 0.02 at ss_hot. Loads three times wider raise the gain at ss_hot by only 5 dB, since the PMOS at 1.08 V and 105 C stays near saturation.
+
+### Edge at ss_hot, attempts 1 to 3
+
+- Attempt 1 (first circuit): 16.87 MHz, code 63 too slow.
+- Attempt 2: constant-gm bias, cascoded DAC, Ilsb/I0 of 1/28. ss_hot locked at code 55 with 18.67 MHz on the schematic, ripple 2.2 dB.
+- Attempt 3: replica loads on their own line, the middle biquad extracted, the divider re-centred at tt. 18.87 MHz at code 55.
 
 ## First circuit, superseded
 
