@@ -87,10 +87,10 @@ rin_p in_p_source inp 50
 vin_n in_n_source 0 dc 0.8 ac 0.5 180
 rin_n in_n_source inn 50
 
-* CODE AND TRIM HELD, REPLICA OFF
+* CODE AND TRIM HELD, REPLICA IDLE AS THE LOGIC LEAVES IT
 {code_sources}
 venable enable 0 0
-vprecharge precharge 0 0
+vprecharge precharge 0 {vdd}
 vintegrate integrate 0 0
 vstrobe strobe 0 0
 
@@ -159,7 +159,7 @@ def response(env, code, trim, name, with_noise):
         [f"vcode{bit} code{bit} 0 {env['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
         + [f"vtrim{bit} trim{bit} 0 {env['vdd'] if trim >> bit & 1 else 0}" for bit in range(5)]
     )
-    deck = RESPONSE.format(name=name, includes=includes, supplies=supplies,
+    deck = RESPONSE.format(name=name, includes=includes, supplies=supplies, vdd=env["vdd"],
                            code_sources=sources, pmos_gate=f"{env['vdd'] - 0.5:.3f}",
                            noise=NOISE.format(name=name) if with_noise else "")
     log = ngspice.run(deck, env["folder"])

@@ -106,7 +106,7 @@ module krel_cal #(
       trim      <= 5'd4;
       locked    <= 1'b0;
       enable    <= 1'b0;
-      precharge <= 1'b0;
+      precharge <= 1'b1;
       integrate <= 1'b0;
       strobe    <= 1'b0;
     end else if (take && state == SEARCH) begin
@@ -153,10 +153,11 @@ module krel_cal #(
             if (trial[0]) begin
               trim      <= trim_for(slow ? code : (code & ~trial));
               // The replica's tails leave the shared gate line here, so the
-              // final settle also absorbs their switching kick.
+              // final settle also absorbs their switching kick. Its capacitors
+              // wait on the references, so that they never float.
               state     <= SETTLE;
               enable    <= 1'b0;
-              precharge <= 1'b0;
+              precharge <= 1'b1;
             end else begin
               precharge <= 1'b1;
             end

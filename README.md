@@ -7,7 +7,7 @@ KREL is a self-calibrating fifth-order elliptic gm-C low-pass filter on IHP SG13
                  |                                        |
          +-------v--------+   +------------+   +----------v---------+
          | replica        |-->| comparator |-->| krel_cal (SAR,     |--> code[5:0], locked
-         | 4 unit OTAs    |   | StrongARM  |   | clock gate)        |
+         | 4 unit OTAs    |   | StrongARM  |   | trim table, gate)  |
          +-------^--------+   +------------+   +----------+---------+
                  | vtail, vcasc                           | code (kit buffers)
  +------+  +-----+---------------------------------------v---------+
@@ -22,7 +22,7 @@ KREL is a self-calibrating fifth-order elliptic gm-C low-pass filter on IHP SG13
     +-------------------------------------------------------------------------+
 ```
 
-The filter emulates a doubly terminated pi ladder with 19 fully differential OTAs, one for every coupling of the table, and grounded cmim capacitors of 3 pF per side. Each OTA is a lightly degenerated NMOS pair with an NMOS cascode, split PMOS loads (a long device on a fixed bias and a short one on the common-mode feedback) and continuous-time common-mode feedback that holds 0.80 V from `vcm`. The inner nodes carry cross-coupled cancellation cells. A constant-gm reference on rppd feeds the DAC, so Gm follows 1/R, and an NMOS follower buffer drives the ADC's sampler from V3. The middle biquad is drawn (layout/biquad_mid.py) and simulated extracted in its place. The design notes are in doc/design_notes.md, the review findings in doc/design_review.rst and the datasheet in doc/datasheet.md.
+The filter emulates a doubly terminated pi ladder with 19 fully differential OTAs, one for every coupling of the table, and grounded cmim capacitors of 3 pF per side. Each OTA is a lightly degenerated NMOS pair with an NMOS cascode, split PMOS loads (a long device on a fixed bias and a short one on the common-mode feedback) and continuous-time common-mode feedback that holds 0.80 V from `vcm`. The inner nodes carry cross-coupled cancellation cells with a 5-bit tail trim, which the logic sets from the locked code through a table, since the OTAs' raw loss follows 1/A over the corners and not Gm. A constant-gm reference on rppd feeds the DAC, so Gm follows 1/R, and an NMOS follower buffer drives the ADC's sampler from V3. The middle biquad is drawn (layout/biquad_mid.py) and simulated extracted in its place. The design notes are in doc/design_notes.md, the review findings in doc/design_review.rst and the datasheet in doc/datasheet.md.
 
 ## Results
 

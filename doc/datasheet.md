@@ -24,7 +24,7 @@ After `rst_n` is released, the logic synchronises it, wakes the replica and the 
 
 The bias block starts on its own from the supply ramp and settles within 1.2 us of a 100 ns ramp. `rst_n` must be released at least 1.2 us after the supply reaches 1.08 V.
 
-While a calibration runs, the filter follows the trial code and `locked` is low. After lock the replica's tails and the comparator are switched off. A request during a search restarts the search from the MSB. A request that is held high starts exactly one calibration.
+While a calibration runs, the filter follows the trial code and `locked` is low. After lock the replica's tails and the comparator are switched off, and the replica's capacitors wait on the references. A request during a search restarts the search from the MSB. A request that is held high starts exactly one calibration.
 
 The references must settle the replica's 12 pF per side within the precharge cycles. The calibration is specified with at most 100 ohm of source impedance on `vrefp` and `vrefn`, and the benches use exactly that.
 

@@ -163,9 +163,9 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 ### Operating point of the held response at ss_cold
 
-- Seen: with the trim at 14, the held response at ss_cold fell back to a transient operating point.
-- Cause: the Newton steps took the terminated nodes' lead resistors to the rails. The solution that the transient found is the balanced one.
-- Fix: calibrate sets a nodeset of 0.80 V on the filter's state nodes.
+- Seen: the held response at ss_cold fell back to a transient operating point, first with the trim at 14, then in a CI run at code 32.
+- Cause: after lock the logic released the replica's precharge, so its capacitors floated on leakage alone, and the Newton steps also took the terminated nodes' lead resistors to the rails.
+- Fix: the logic keeps the precharge on while it is idle, so the capacitors wait on the references, and calibrate holds the replica in that state. calibrate also sets a nodeset of 0.80 V on the filter's state nodes.
 
 ## Open
 
@@ -174,6 +174,13 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Seen: the table sets the trim from the code, and the code does not move with the supply, while the raw loss does. At the crossing slow_hot_high (ss, 1.32 V, 105 C) the table's trim of 26 cancels too much and the ripple is 2.69 dB, and at fast_hot_low (ff, 1.08 V, 105 C) the trim of 1 leaves 1.56 dB and the edge at 18.83 MHz (doc/crossings.md, schematic). In scratch AC runs with the cell extracted at ss_hot's code, a trim of 8 gives 1.20 dB at 1.32 V, and tt's code and trim stay within 1.31 dB at 1.08 V and 1.32 V.
 - Cause: the raw loss comes mostly from the PMOS loads near saturation, so it depends on the supply's headroom as much as on process and temperature.
 - Next: a trim that sees the supply. The droop measurement followed the supply at a fixed corner to within 0.004 at a quarter of the swing, so a search around the table's entry is a candidate, and so is a supply comparison against vrefp during the wake cycles.
+
+### Node capacitance at the hot corners (one attempt)
+
+- Seen: the filter's nodes carry 1.5 to 1.8 percent more capacitance than the replica's unit at ff_hot and ss_hot, against 1 percent (bench `nodes`), and 2.8 to 3.4 percent at the bcs crossings at 105 C.
+- Attempt 1: synthesis subtracts each node's operating-point capacitance at tt (V4). The nodes then match the replica within 0.14 percent at tt and 0.31 to 0.65 percent at the cold corners.
+- Cause: in a scratch fixture, a unit OTA's output capacitance grows from 136 fF at tt to 145 fF at ff_hot and 168 fF at ss_hot, since its 4 um loads approach saturation at 105 C. The replica's OTAs have 1 um loads at a sixth of the density, and its unit grows by 2 percent or less. The filter's nodes also carry the inputs of the OTAs that read them, which the replica has not.
+- Next: replica OTAs with the filter's load geometry, which their swing at ss_hot does not allow today (see "Replica loads out of saturation"), or dummy loads of the filter's kind on the replica.
 
 ### Tuning range at ff_cold
 
