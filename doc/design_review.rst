@@ -1,7 +1,7 @@
 KREL design review
 ==================
 
-The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the runs named in the README and in signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
+The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the CI run named in the README and of signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - high
      - NMOS cascode with a bias that follows the pair's source, cross-coupled cancellation cells biased from the same lines. DC gain is 37.6 to 39.6 dB at tt.
      - ``ripple`` at every corner, ``dc_gain_db_code*`` and ``loss_v2_code*`` from ``ota``
-     - open, see C3
+     - met at the five corners with the loss trim (C3, S5)
    * - R5
      - With the sequencer's clock gated after lock, a later request meets a synchroniser with no clock.
      - medium
@@ -108,7 +108,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - Every coupling of the table is built (19 OTAs). The notch depths are printed beside the stopband.
      - ``stopband``, ``stopband_stretch``, ``notch1_db`` and ``notch2_db`` of ``calibrate``, the synthesis tests
-     - notches 52 to 64 dB deep, stopband 48.7 to 51.0 dB, stretch met at tt and ss_cold
+     - notches 51 to 64 dB deep, stopband 48.2 to 51.0 dB, stretch met at ss_cold
    * - C5
      - Replica compression at 59.7 mV spreads 1.9 to 7.9 percent over corners and codes.
      - medium
@@ -162,7 +162,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - Synthesis measures every node's capacitance at its operating point (krel/synthesis.py) and subtracts it from the cmim. Sense devices keep 0.5 um of length. The bench ``nodes`` prints each node against the replica's unit capacitance at every corner.
      - project row ``node_capacitance``, ``biquad_resonance``
-     - within 0.13 percent at tt, 1.58 at ff_hot and 1.74 at ss_hot, pending
+     - within 0.14 percent at tt, 1.48 at ff_hot and 1.78 at ss_hot, pending
    * - V5
      - Power was budgeted from a bias density that is not built.
      - medium

@@ -26,41 +26,43 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit f8afaac, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 25 minutes. The circuits have not changed since. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
+Every figure below comes from one run of .ci/run on a clean clone of commit d9ba313, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 24 minutes. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Locked code | printed | 18 | 44 | 3 | 55 | 0 | calibrate |
-| Passband edge (MHz) | 19.2 to 20.8 | 19.99 | 19.98 | 19.32 | 18.87 | 19.97 | calibrate |
-| Edge at code 32, uncalibrated (MHz) | printed | 22.64 | 18.35 | 25.56 | 16.78 | 28.79 | calibrate |
-| Edge step at the locked code (%) | printed | 1.04 | 0.64 | 1.46 | 0.36 | 1.78 | calibrate |
-| Passband ripple (dB) | at most 1.5 | 1.50 | 1.44 | 1.88 | 2.17 | 2.32 | calibrate |
-| Attenuation 40 to 200 MHz (dB) | at least 40 | 50.1 | 51.0 | 48.7 | 49.4 | 49.0 | calibrate |
-| Notch depths at the two zeros (dB) | printed | 55.6, 53.1 | 63.5, 53.4 | 52.1, 51.8 | 62.7, 51.5 | 52.8, 52.1 | calibrate |
+| Locked code | printed | 18 | 43 | 4 | 55 | 0 | calibrate |
+| Loss trim from the table | printed | 4 | 14 | 1 | 26 | 0 | calibrate |
+| Passband edge (MHz) | 19.2 to 20.8 | 19.98 | 20.01 | 19.59 | 19.40 | 19.99 | calibrate |
+| Edge at code 32, uncalibrated (MHz) | printed | 22.63 | 18.27 | 25.66 | 16.69 | 28.88 | calibrate |
+| Edge step at the locked code (%) | printed | 1.04 | 0.66 | 1.41 | 0.43 | 1.78 | calibrate |
+| Passband ripple (dB) | at most 1.5 | 1.17 | 1.19 | 1.14 | 1.20 | 1.34 | calibrate |
+| Attenuation 40 to 200 MHz (dB) | at least 40 | 49.7 | 51.0 | 48.2 | 49.5 | 48.5 | calibrate |
+| Notch depths at the two zeros (dB) | printed | 56.1, 52.6 | 64.2, 53.2 | 51.9, 51.2 | 60.4, 51.8 | 52.7, 51.4 | calibrate |
 | Lock (cycles) | at most 64 | 50 | 50 | 50 | 50 | 50 | calibrate |
-| Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 295 | 258 | 376 | 302 | 303 | calibrate |
-| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -60.9 | -61.2 | -61.7 | -63.0 | -55.7 | main |
-| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 50.1 | 51.5 | 47.9 | 49.2 | 48.5 | main |
+| Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 293 | 272 | 358 | 333 | 290 | calibrate |
+| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -61.0 | -60.0 | -62.7 | -61.2 | -55.9 | main |
+| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 49.7 | 51.2 | 47.7 | 49.2 | 48.2 | main |
 | Code change after a request | at most 1 | 0 | 0 | 0 | 0 | 0 | main |
-| Supply power after lock (mW) | at most 2.5 at tt | 1.53 | 1.40 | 2.04 | 2.30 | 1.32 | main |
+| Supply power after lock (mW) | at most 2.5 at tt | 1.52 | 1.39 | 2.08 | 2.30 | 1.32 | main |
 | Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota |
-| Common-mode phase margin (deg) | at least 45 | 80.8 | 82.5 | 81.8 | 84.8 | 78.4 | ota |
+| Common-mode phase margin (deg) | at least 45 | 80.9 | 82.6 | 81.9 | 84.9 | 78.5 | ota |
 | Headroom window less the node swing (mV) | printed | 243 | 158 | 222 | -14 | 412 | ota |
 | Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias |
-| Node capacitance against the replica (%) | at most 1 (project) | 0.13 | 0.43 | 1.58 | 1.74 | 0.73 | nodes |
-| Replica load margin (mV) | at least 0 (project) | 168 | 68 | 238 | 23 | 274 | replica |
+| Node capacitance against the replica (%) | at most 1 (project) | 0.14 | 0.31 | 1.48 | 1.78 | 0.65 | nodes |
+| Replica load margin (mV) | at least 0 (project) | 167 | 68 | 237 | 23 | 274 | replica |
 | Comparator delay at 1 mV (ns) | at most 15 (project) | 5.1 | 7.0 | 5.0 | 9.4 | 3.5 | comparator |
 | Buffer THD with the sampler, 100 mVpp, 2 MHz (dBc) | at most -45 (project) | -104.5 | -95.6 | -106.5 | -90.9 | -108.8 | buffer |
-| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.16 | -0.22 | -2.97 | -0.58 | -2.19 | biquad |
+| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.36 | -0.60 | -2.97 | -0.95 | -2.18 | biquad |
 
-Over 10 mismatch samples at tt the edge lies between 19.45 and 20.49 MHz (limit 18.8 to 21.2), with lock codes from 16 to 25. The comparator's offset sigma over 30 samples at tt is 0.97 mV (project limit 1.5 mV).
+Over 10 mismatch samples at tt the edge lies between 18.99 and 20.52 MHz (limit 18.8 to 21.2), with lock codes from 13 to 21, trims of 3 and 4 and ripple from 1.14 to 1.22 dB. The comparator's offset sigma over 30 samples at tt is 0.97 mV (project limit 1.5 mV).
 
 Notes on the table:
 
 - The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis.
 - Power per branch at tt, from `main`: filter 0.85 mW, bias block and DAC 0.40 mW, output buffer 0.28 mW, replica and comparator after lock under 1 uW.
-- The largest per-side swing of V3 during the tones is 21 to 27 mV. The `ota` bench's headroom takes 35 mV.
-- The crossings of the ranges (fast and hot at 1.08 V, slow transistors with bcs passives, and so on) are in doc/crossings.md, from `make crossings` outside CI.
+- The largest per-side swing of V3 during the tones is 22 to 27 mV. The `ota` bench's headroom takes 35 mV.
+- The stretch rows: the edge lies within 2 percent at tt, ss_cold and ff_cold, and 50 dB of attenuation is reached at ss_cold only.
+- The crossings of the ranges are in doc/crossings.md, from `make -j6 crossings` outside CI. There the filter misses the edge and ripple at 1.08 V and 105 C with fast transistors or bcs passives, and the ripple at ss, 1.32 V and 105 C. The loss trim follows the code and not the supply, and at 105 C the node capacitance departs from the replica's.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures.
 
@@ -73,7 +75,7 @@ KREL needs these tools on the path: `signoff` (the project's sign-off command), 
 | `make` | builds the generated netlist (ngspice measures each node's capacitance at tt), the logic library for d_cosim, the drawn middle biquad's schematic and its GDS in build/layout |
 | `make sim` | builds everything, then runs the main bench at the typical corner and prints its figures |
 | `make test` | runs the Python tests, our own LU.b and wide-metal checks on the GDS, then `signoff run` on signoff/krel.toml and signoff/krel_biquad.toml |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make -j6 crossings` | runs each block's shortest bench and `calibrate` at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make layout-plot` | redraws doc/plots/biquad_mid_layout.png |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the pinned Python packages, builds from source, prints signoff/pending, runs `make test` and fails on SIGNOFF FAIL.
