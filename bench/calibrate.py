@@ -72,14 +72,9 @@ wrdata lock.txt v(clk) v(rst_n) v(locked) v(code0) v(code1) v(code2) v(code3) v(
 
 RESPONSE = """calibrate_response_{name}
 {includes}{supplies}
-* The bias block also has a state with no current, so its operating point is guided. The
-* filter's state nodes start at their common mode, since the Newton steps otherwise wander to
-* the rails at ss_cold with a high loss trim.
+* The bias block also has a state with no current, so its operating point is guided
 .nodeset v(xdut.xbias.pmos_gate)={pmos_gate} v(xdut.xbias.cascode_gate)=0.65
 + v(xdut.xbias.unit_gate)=0.3 v(xdut.xbias.start_gate)=0
-.nodeset v(xdut.xfilter.v1p)=0.8 v(xdut.xfilter.v1n)=0.8 v(xdut.xfilter.x2p)=0.8
-+ v(xdut.xfilter.x2n)=0.8 v(xdut.xfilter.v2p)=0.8 v(xdut.xfilter.v2n)=0.8
-+ v(xdut.xfilter.x4p)=0.8 v(xdut.xfilter.x4n)=0.8 v(xdut.v3p)=0.8 v(xdut.v3n)=0.8
 
 * DIFFERENTIAL INPUT
 vin_p in_p_source 0 dc 0.8 ac 0.5

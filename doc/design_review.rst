@@ -77,7 +77,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - The planned trim of the cancellation cannot be read by a comparator that decides only the sign at zero, and would not fit in 64 cycles.
      - medium
      - A 5-bit trim of every cancellation cell's tail, set by the logic from the locked code through a table, so it takes no lock cycles and needs no second reading of the comparator. A droop search was simulated and not built, since its null sits 0.012 to 0.041 above the ripple's optimum, depending on the corner (design notes).
-     - ``ripple``, ``edge`` and ``lock`` at every corner, ``locked_trim`` of ``calibrate``
+     - ``ripple``, ``edge`` and ``lock`` at every corner, ``locked_trim`` of ``calibrate``, tests/test_trim_table.py (the benches' trims against the logic's table)
      - met at the five corners, the supply is not seen (L1)
    * - S6
      - The search ends on the highest code that is still too slow, so the error runs from zero to one step low.

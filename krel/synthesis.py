@@ -498,7 +498,7 @@ def fixture_lines(name, instances):
             pins = OTA_PINS[instance["kind"]].format(node=name)
             lines.append(f"{label} {pins} vcm vtail vcasc vload vdd 0 ota k={instance['k']:.6g}")
         elif instance["kind"] == "negres":
-            # trim at six steps, near the typical level
+            # trim at six steps; the trim moves a node's capacitance by a few fF only
             lines.append(f"{label} {name}_p {name}_n vtail vcasc low high high low low vdd 0 negres "
                          f"k={instance['k']:.6g}")
         elif instance["kind"] == "wire":

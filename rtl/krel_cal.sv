@@ -94,6 +94,10 @@ module krel_cal #(
   state_t     state;
   logic [4:0] count;
   logic [5:0] trial;
+  logic [5:0] decided;
+
+  // The code with its trial bit decided. The bit stays while the replica is slow.
+  assign decided = slow ? code : (code & ~trial);
 
   assign busy = (state != IDLE);
 
@@ -149,9 +153,9 @@ module krel_cal #(
             // Decide the trial bit
             count <= '0;
             trial <= trial >> 1;
-            code  <= (slow ? code : (code & ~trial)) | (trial >> 1);
+            code  <= decided | (trial >> 1);
             if (trial[0]) begin
-              trim      <= trim_for(slow ? code : (code & ~trial));
+              trim      <= trim_for(decided);
               // The replica's tails leave the shared gate line here, so the
               // final settle also absorbs their switching kick. Its capacitors
               // wait on the references, so that they never float.

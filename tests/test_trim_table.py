@@ -1,0 +1,57 @@
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def logic_table(text):
+    """Trim of each locked code and the reset trim, as the logic gives them."""
+    table = re.search(r"TRIM_TABLE \[8\] = '\{([^}]*)\}", text)
+    if not table:
+        raise ValueError("no TRIM_TABLE")
+    entries = [int(entry.split("'d")[1]) for entry in table.group(1).split(",")]
+    if len(entries) != 8:
+        raise ValueError(f"TRIM_TABLE has {len(entries)} entries")
+    if "trim_for = (locked_code == 6'd0) ? 5'd0 : TRIM_TABLE[locked_code[5:3]];" not in text:
+        raise ValueError("trim_for is not the table read by the code's top three bits")
+    reset = re.search(r"trim\s*<= 5'd(\d+);", text)
+    if not reset:
+        raise ValueError("no reset value of trim")
+    return [0 if code == 0 else entries[code >> 3] for code in range(64)], int(reset.group(1))
+
+
+def bench_mismatches(ota_text, trims):
+    """Codes at which the ota bench sets another trim than the logic."""
+    levels = dict(re.findall(r"if \$code = (\d+)\n\s+let level = (\d+)", ota_text))
+    if set(levels) != {"0", "32", "63"}:
+        raise ValueError(f"ota bench sets trims at codes {sorted(levels)}")
+    return [int(code) for code, level in levels.items() if int(level) != trims[int(code)]]
+
+
+def read(path):
+    return (ROOT / path).read_text()
+
+
+def test_ota_bench_follows_the_table():
+    trims, _ = logic_table(read("rtl/krel_cal.sv"))
+    assert bench_mismatches(read("bench/ota.sp"), trims) == []
+
+
+def test_calibrate_reset_trim_follows_the_logic():
+    _, reset = logic_table(read("rtl/krel_cal.sv"))
+    found = re.search(r"^RESET_TRIM = (\d+)", read("bench/calibrate.py"), re.MULTILINE)
+    assert found and int(found.group(1)) == reset
+
+
+def test_a_changed_entry_is_caught():
+    changed = read("rtl/krel_cal.sv").replace("5'd6, 5'd9, 5'd14", "5'd6, 5'd10, 5'd14")
+    trims, _ = logic_table(changed)
+    assert trims[32] == 10
+    assert bench_mismatches(read("bench/ota.sp"), trims) == [32]
+
+
+def test_a_missing_table_fails():
+    with pytest.raises(ValueError):
+        logic_table(read("rtl/krel_cal.sv").replace("TRIM_TABLE [8]", "LEVELS [8]"))

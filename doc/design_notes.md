@@ -143,6 +143,18 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
 - Fix: the loss trim. Each cancellation cell's tail is 0 to 31 equal units of 0.15 um at the OTA tail's density, in binary slices behind switches, under a weakly inverted cross-coupled pair of fixed size. The calibration logic sets the 5-bit trim from the locked code through a table of eight entries (rtl/krel_cal.sv), so the trim costs no lock cycles. The entries come from AC sweeps of the trim at each corner's lock code with the middle biquad extracted. Ripple is 1.14 to 1.34 dB at the five corners with the cell extracted, and 1.14 to 1.22 dB over the mismatch run at tt (CI run of d9ba313).
 
+### First trim cells
+
+- Seen: the first trimmable cell, a base tail and four slices under a cross pair sized for the top level, cancelled as much at its lowest level as the old cell did at twice its gain, and its levels 3 and 4 came out of order.
+- Cause: at low levels its cross pair runs in weak inversion, where g_m per unit current is several times the degenerated OTA's. Each slice's tail had its own width floor and stretched length, so the slices' currents left their binary ratio.
+- Fix: the tail is built from equal 0.15 um units, so the slices stay in ratio, and the trim has five bits with no fixed base, so that ff_cold can have no cancellation and ss_hot about 26 steps.
+
+### Narrow fingers and short switches in the drawn cell
+
+- Seen: DRC of the drawn middle biquad failed Metal1 area and spacing, and Metal2 spacing, once the trim slices were in it.
+- Cause: the layout script put each source or drain via on the finger, which a 0.15 um finger cannot hold, and the PCell's contact diffusion reached the gate bar's Metal1. The 0.13 um switches put their gate and drain straps closer than Metal2's spacing.
+- Fix: fingers under 0.5 um take their vias below the active and move the gate bar's Metal1 clear of the contacts (layout/biquad_mid.py). The switches are 0.5 um long, which costs under 2 mV at their currents. DRC is clean and LVS matched.
+
 ### Edge at ss_hot
 
 - Seen: 18.87 MHz at code 55 with one cancellation gain (three attempts, below).
@@ -164,8 +176,8 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 ### Operating point of the held response at ss_cold
 
 - Seen: the held response at ss_cold fell back to a transient operating point, first with the trim at 14, then in a CI run at code 32.
-- Cause: after lock the logic released the replica's precharge, so its capacitors floated on leakage alone, and the Newton steps also took the terminated nodes' lead resistors to the rails.
-- Fix: the logic keeps the precharge on while it is idle, so the capacitors wait on the references, and calibrate holds the replica in that state. calibrate also sets a nodeset of 0.80 V on the filter's state nodes.
+- Cause: after lock the logic released the replica's precharge, so its capacitors floated on leakage alone, and the Newton steps wandered.
+- Fix: the logic keeps the precharge on while it is idle, so the capacitors wait on the references, and calibrate holds the replica in that state. A nodeset on the filter's state nodes, which we had added first, is no longer needed and is gone. calibrate converges at the five corners without it, with the figures of the CI run.
 
 ## Open
 
