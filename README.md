@@ -26,7 +26,7 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit d9ba313, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 24 minutes. The commits after it remove a nodeset from `calibrate`, restate one expression of the logic without changing its behaviour and add a test. `calibrate` run again at the five corners with `signoff sim` gave the same figures. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
+Every figure below comes from one run of .ci/run on a clean clone of commit 07f528c, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 22 minutes. An earlier CI run of d9ba313, before a review removed a nodeset from `calibrate` and restated one expression of the logic, gave the same figures. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|

@@ -141,7 +141,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: ripple 1.88 dB at ff_hot, 2.17 dB at ss_hot and 2.32 dB at ff_cold with one cancellation gain at every corner (three attempts, below under "Superseded attempts").
 - Cause: the raw loss follows 1/A, which spreads three to four times over the corners, while the cancellation follows Gm.
-- Fix: the loss trim. Each cancellation cell's tail is 0 to 31 equal units of 0.15 um at the OTA tail's density, in binary slices behind switches, under a weakly inverted cross-coupled pair of fixed size. The calibration logic sets the 5-bit trim from the locked code through a table of eight entries (rtl/krel_cal.sv), so the trim costs no lock cycles. The entries come from AC sweeps of the trim at each corner's lock code with the middle biquad extracted. Ripple is 1.14 to 1.34 dB at the five corners with the cell extracted, and 1.14 to 1.22 dB over the mismatch run at tt (CI run of d9ba313).
+- Fix: the loss trim. Each cancellation cell's tail is 0 to 31 equal units of 0.15 um at the OTA tail's density, in binary slices behind switches, under a weakly inverted cross-coupled pair of fixed size. The calibration logic sets the 5-bit trim from the locked code through a table of eight entries (rtl/krel_cal.sv), so the trim costs no lock cycles. The entries come from AC sweeps of the trim at each corner's lock code with the middle biquad extracted. Ripple is 1.14 to 1.34 dB at the five corners with the cell extracted, and 1.14 to 1.22 dB over the mismatch run at tt (CI runs of d9ba313 and 07f528c).
 
 ### First trim cells
 
@@ -159,7 +159,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: 18.87 MHz at code 55 with one cancellation gain (three attempts, below).
 - Cause: the positive residual loss drooped ss_hot's response, so the -3 dB point fell early.
-- Fix: the loss trim raises ss_hot's edge to 19.40 MHz, and the divider ratio now centres the five corners rather than tt alone (CI run of d9ba313).
+- Fix: the loss trim raises ss_hot's edge to 19.40 MHz, and the divider ratio now centres the five corners rather than tt alone (CI runs of d9ba313 and 07f528c).
 
 ### V3 through the drawn cell
 
@@ -171,7 +171,7 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 - Seen: ff_cold peaked to 1.50 dB of ripple with no cancellation at all, extracted, against 1.22 dB on the schematic.
 - Cause: the extracted cell adds capacitance on the OTAs' inner nodes, whose excess phase acts as negative loss. ff_cold has the least raw loss to hide it.
-- Fix: the lead resistors grew from 1.3 um to 1.6 um. ff_cold gives 1.34 dB (CI run of d9ba313).
+- Fix: the lead resistors grew from 1.3 um to 1.6 um. ff_cold gives 1.34 dB (CI runs of d9ba313 and 07f528c).
 
 ### Operating point of the held response at ss_cold
 
