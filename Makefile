@@ -6,9 +6,9 @@ COSIM := $(COSIM_DIR)/krel_cal_cosim.so
 COSIM_TOP := krel_cal_cosim
 RTL := rtl/krel_cal.sv rtl/krel_cal_cosim.sv $(wildcard rtl/sim/*.sv)
 
-.PHONY: all sizes cosim sim test pytest signoff plots clean
+.PHONY: all sizes cosim model flow sim test pytest signoff plots clean
 
-all: sizes cosim layout
+all: sizes cosim model layout
 
 # GENERATED NETLIST
 sizes: circuit/sizes.spice
@@ -27,6 +27,20 @@ $(COSIM): $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen -- -Wall --top-module $(COSIM_TOP) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM_DIR)/.so || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
 	mv $(COSIM_DIR)/.so $(COSIM)
+
+# VERILOG-A MODEL
+MODEL := build/model/krel_filter.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/krel_filter.va
+	mkdir -p build/model
+	openvaf model/krel_filter.va -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+
+# CALIBRATION LOGIC THROUGH THE STOCK FLOW
+# The sign-off runs it as the bench flow. This target runs it alone.
+flow:
+	bash flow/run.sh
 
 # MAIN JOB AT TYPICAL
 sim: all
@@ -47,9 +61,13 @@ signoff:
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DATASHEET PLOTS
-# Reads the typical-corner runs of calibrate and main, so run those first.
+# Reads the run folders of one sign-off (calibrate at five corners, main at tt), by default
+# this tree's, and names the run on each plot.
+RUNS ?= build/signoff/krel/spec
+RUN ?= this tree's sign-off
+
 plots:
-	$(PYTHON) -m krel.plots
+	$(PYTHON) -m krel.plots $(RUNS) "$(RUN)"
 
 clean:
 	rm -rf build
@@ -96,3 +114,37 @@ build/crossings/%.log: all
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	  --out build/crossings/$* > $@.part 2>&1 \
 	  || echo "$* failed, see $@"; mv $@.part $@
+
+# LONG RECORDS ON THE MODEL
+# The Verilog-A model characterised at each corner, then its 64-code sweep, its THD and its
+# two-tone IM3 at the corner's lock code, outside CI. The runs go in build/records, the tables
+# in build/records/tables.md and the plots in doc/plots.
+RECORD_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
+RECORD_KINDS := sweep thd im3
+RECORD_PARAMETERS := $(foreach corner,$(RECORD_CORNERS),build/records/model.$(corner).log)
+RECORD_RUNS := $(foreach kind,$(RECORD_KINDS),$(foreach corner,$(RECORD_CORNERS),build/records/$(kind).$(corner).json))
+
+.PHONY: records
+
+# Naming the characterisation logs here keeps make from deleting them as intermediate files
+records: $(RECORD_PARAMETERS) build/records/tables.md
+
+build/records/tables.md: $(RECORD_RUNS) krel/model_records.py
+	$(PYTHON) -m krel.model_records report > build/records/report.log
+
+# One characterisation a corner, so that make -j runs them side by side. The log is moved
+# into place only when the run succeeds.
+build/records/model.%.log: build/model/krel_filter.osdi
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/records/model.$* > $@.part 2>&1 \
+	  || (cat $@.part; exit 1)
+	mv $@.part $@
+
+build/records/sweep.%.json: build/records/model.%.log krel/model_records.py
+	$(PYTHON) -m krel.model_records sweep $*
+
+build/records/thd.%.json: build/records/model.%.log krel/model_records.py
+	$(PYTHON) -m krel.model_records thd $*
+
+build/records/im3.%.json: build/records/model.%.log krel/model_records.py
+	$(PYTHON) -m krel.model_records im3 $*

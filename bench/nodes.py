@@ -1,23 +1,10 @@
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from krel import ngspice, synthesis  # noqa: E402
-
-SIZES = synthesis.SIZES
-
-
-def sides():
-    """Capacitor sides written by synthesis, by node."""
-    text = SIZES.read_text()
-    found = dict(re.findall(r"^\.param w_cap_(\w+)=([0-9.eE+-]+)", text, re.MULTILINE))
-    missing = [node for node in synthesis.STATES + ["replica"] if node not in found]
-    if missing:
-        raise ValueError(f"{SIZES} has no capacitor side for {', '.join(missing)}")
-    return {node: float(value) for node, value in found.items()}
 
 
 def main():
@@ -32,7 +19,7 @@ def main():
     otas, negres, wires, _ = synthesis.read_cells(
         {f"k_{a}_{b}": abs(v) for (a, b), v in entries.items()})
     nodes = synthesis.node_instances(otas, negres, wires)
-    side = sides()
+    side = synthesis.read_sides()
     for node in synthesis.STATES:
         nodes[node].append({"kind": "cmim", "side": side[node]})
     nodes["replica"] = [{"kind": "replica", "side": side["replica"]}]

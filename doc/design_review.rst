@@ -41,8 +41,8 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - With the sequencer's clock gated after lock, a later request meets a synchroniser with no clock.
      - medium
      - Synchroniser and request flag on the free-running clock, the rest behind ``sg13g2_lgcp_1``.
-     - ``main`` requests a second calibration after lock, logic bench and reset test
-     - RTL done and run in ``main``, logic bench not built
+     - ``main`` requests a second calibration after lock. The logic bench (``logic_bench``) runs a request after lock, in mid-search, during the wake and settle cycles, held past a calibration and held through reset release, and ``rst_n`` pulsed mid-search. The reset test (``logic_reset``) starts both clock domains from unknown state.
+     - met, no failures in 22 cases, no unknown output
    * - R6
      - After a code step the gate line needs 2.4 cycles to settle, not 2.
      - medium
@@ -155,7 +155,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - A loss trim does not fit in 64 cycles, and the final settle of 8 cycles wastes 5.
      - medium
      - The final settle is 3 cycles. The trim is read from a table at the last decision, so lock stays at 50 cycles.
-     - ``lock``, ``recalibration``
+     - ``lock``, ``recalibration``, the logic bench's lock count in every case
      - met
    * - V4
      - Small couplings put unsubtracted capacitance on their output nodes.

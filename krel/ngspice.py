@@ -19,7 +19,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, extra_models=()):
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for name in OSDI_MODELS:
@@ -27,14 +27,19 @@ def write_spiceinit(folder):
         if not path.is_file():
             raise SimulationError(f"missing device model {path}")
         lines.append(f"osdi {path}")
+    for path in extra_models:
+        if not pathlib.Path(path).is_file():
+            raise SimulationError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
     pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder):
-    """Run one deck in batch mode in folder and return its log text."""
+def run(deck, folder, extra_models=()):
+    """Run one deck in batch mode in folder and return its log text. extra_models are
+    compiled Verilog-A models loaded besides the kit's."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, extra_models)
     deck_path = folder / f"{deck_name(deck)}.sp"
     deck_path.write_text(deck)
     log_path = deck_path.with_suffix(".log")

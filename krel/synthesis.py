@@ -486,26 +486,34 @@ OTA_PINS = {
 }
 
 
-def fixture_lines(name, instances):
+def fixture_lines(name, instances, trim_pins="low high high low low", buffer_bias="buffer_bias",
+                  current_drive=False):
     """One node driven by a differential AC source at 0.80 V, every other pin held at AC
-    ground, so the source current is the node's own admittance."""
-    lines = [f"* {name.upper()}",
-             f"v{name}_p {name}_p 0 dc 0.8 ac 0.5",
-             f"v{name}_n {name}_n 0 dc 0.8 ac -0.5"]
+    ground, so the source current is the node's own admittance. The cancellation's trim
+    defaults to six steps, which moves a node's capacitance by a few fF only. With
+    current_drive, an AC current of 0.5 A per side is injected instead, and the node's own
+    common-mode feedback sets its level, so that 1 / (v(p) - v(n)) is its admittance."""
+    if current_drive:
+        lines = [f"* {name.upper()}",
+                 f"i{name}_p 0 {name}_p dc 0 ac 0.5",
+                 f"i{name}_n 0 {name}_n dc 0 ac -0.5"]
+    else:
+        lines = [f"* {name.upper()}",
+                 f"v{name}_p {name}_p 0 dc 0.8 ac 0.5",
+                 f"v{name}_n {name}_n 0 dc 0.8 ac -0.5"]
     for index, instance in enumerate(instances):
         label = f"x{name}_{index}"
         if instance["kind"] in OTA_PINS:
             pins = OTA_PINS[instance["kind"]].format(node=name)
             lines.append(f"{label} {pins} vcm vtail vcasc vload vdd 0 ota k={instance['k']:.6g}")
         elif instance["kind"] == "negres":
-            # trim at six steps; the trim moves a node's capacitance by a few fF only
-            lines.append(f"{label} {name}_p {name}_n vtail vcasc low high high low low vdd 0 negres "
+            lines.append(f"{label} {name}_p {name}_n vtail vcasc {trim_pins} vdd 0 negres "
                          f"k={instance['k']:.6g}")
         elif instance["kind"] == "wire":
             lines.append(f"{label}_p {name}_p 0 cparasitic c={instance['c']:.6g}")
             lines.append(f"{label}_n {name}_n 0 cparasitic c={instance['c']:.6g}")
         elif instance["kind"] == "buffer":
-            lines.append(f"{label} {name}_p {name}_n {label}_out_p {label}_out_n buffer_bias vdd 0 "
+            lines.append(f"{label} {name}_p {name}_n {label}_out_p {label}_out_n {buffer_bias} vdd 0 "
                          f"buffer")
         elif instance["kind"] == "replica":
             # Integrating, by default with unit capacitors of 1 um that add almost nothing
@@ -568,6 +576,17 @@ def measure_capacitance(nodes, folder=CHARACTERISATION, models=None):
     if missing:
         raise SynthesisError("no capacitance printed for " + ", ".join(missing))
     return {name: float(found[name]) for name in nodes}
+
+
+def read_sides():
+    """Capacitor sides written to the sizes file, by node."""
+    text = SIZES.read_text()
+    found = dict(re.findall(r"^\.param w_cap_(\w+)=([0-9.eE+-]+)", text, re.MULTILINE))
+    missing = [node for node in STATES + ["replica"] if node not in found]
+    if missing:
+        raise SynthesisError(f"{SIZES} has no capacitor side for {', '.join(missing)}")
+    return {node: float(value) for node, value in found.items()}
+
 
 def cmim_side(capacitance):
     """Side of a square cap_cmim of the given capacitance, on the grid."""

@@ -26,10 +26,12 @@ module krel_cal #(
   // and, with its lower OTA gain, more cancellation. One entry per eighth of the code range,
   // from calibrate runs at the five corners with the middle biquad extracted. Code 0 is the
   // fast and cold end, which wants no cancellation.
-  localparam logic [4:0] TRIM_TABLE [8] = '{5'd1, 5'd3, 5'd4, 5'd6, 5'd9, 5'd14, 5'd26, 5'd30};
+  // The table is one packed vector, entry 0 in the low bits, since Icarus takes no unpacked
+  // array parameter.
+  localparam logic [39:0] TRIM_TABLE = {5'd30, 5'd26, 5'd14, 5'd9, 5'd6, 5'd4, 5'd3, 5'd1};
 
   function automatic logic [4:0] trim_for(input logic [5:0] locked_code);
-    trim_for = (locked_code == 6'd0) ? 5'd0 : TRIM_TABLE[locked_code[5:3]];
+    trim_for = (locked_code == 6'd0) ? 5'd0 : TRIM_TABLE[5 * locked_code[5:3] +: 5];
   endfunction
 
   // PHASES OF ONE BIT

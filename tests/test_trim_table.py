@@ -3,23 +3,9 @@ import re
 
 import pytest
 
+from krel.trim_table import logic_table
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def logic_table(text):
-    """Trim of each locked code and the reset trim, as the logic gives them."""
-    table = re.search(r"TRIM_TABLE \[8\] = '\{([^}]*)\}", text)
-    if not table:
-        raise ValueError("no TRIM_TABLE")
-    entries = [int(entry.split("'d")[1]) for entry in table.group(1).split(",")]
-    if len(entries) != 8:
-        raise ValueError(f"TRIM_TABLE has {len(entries)} entries")
-    if "trim_for = (locked_code == 6'd0) ? 5'd0 : TRIM_TABLE[locked_code[5:3]];" not in text:
-        raise ValueError("trim_for is not the table read by the code's top three bits")
-    reset = re.search(r"trim\s*<= 5'd(\d+);", text)
-    if not reset:
-        raise ValueError("no reset value of trim")
-    return [0 if code == 0 else entries[code >> 3] for code in range(64)], int(reset.group(1))
 
 
 def bench_mismatches(ota_text, trims):
@@ -46,7 +32,7 @@ def test_calibrate_reset_trim_follows_the_logic():
 
 
 def test_a_changed_entry_is_caught():
-    changed = read("rtl/krel_cal.sv").replace("5'd6, 5'd9, 5'd14", "5'd6, 5'd10, 5'd14")
+    changed = read("rtl/krel_cal.sv").replace("5'd14, 5'd9, 5'd6", "5'd14, 5'd10, 5'd6")
     trims, _ = logic_table(changed)
     assert trims[32] == 10
     assert bench_mismatches(read("bench/ota.sp"), trims) == [32]
@@ -54,4 +40,4 @@ def test_a_changed_entry_is_caught():
 
 def test_a_missing_table_fails():
     with pytest.raises(ValueError):
-        logic_table(read("rtl/krel_cal.sv").replace("TRIM_TABLE [8]", "LEVELS [8]"))
+        logic_table(read("rtl/krel_cal.sv").replace("TRIM_TABLE =", "LEVELS ="))

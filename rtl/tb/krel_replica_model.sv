@@ -1,0 +1,167 @@
+// Behavioural model of the replica integrator and its StrongARM comparator.
+`timescale 1ns / 1ps
+
+module krel_replica_model #(
+  parameter real OFFSET_UNITS  = 28.0,   // I0 / Ilsb of the tail DAC
+  parameter real ALPHA         = 0.5,    // tuning exponent of Gm against the tail current
+  parameter real RATIO         = 0.1845, // divider tap fraction of the reference
+  parameter real REFERENCE_MV  = 300.0,  // vrefp - vrefn, the precharged difference
+  parameter real CAPACITANCE_F = 12e-12,
+  parameter real PERIOD_NS     = 40.0
+) (
+  input  logic [5:0] code,
+  input  logic       enable,
+  input  logic       precharge,
+  input  logic       integrate,
+  input  logic       strobe,
+  output logic       slow
+);
+
+  // CASE SETTINGS
+  // gm_zero is the replica's Gm at code 0, in siemens. configure() places it so that one
+  // integration of PERIOD_NS reaches the reference at the real code position.
+  real gm_zero;
+  real offset_mv;
+  real delay_ns;
+
+  // PROTOCOL RECORD
+  int unsigned violations;
+  int unsigned strobes;
+
+  // INTEGRATION STATE
+  real        swing_mv;          // differential swing since the last precharge
+  real        integrated_ns;     // time integrated since the last precharge
+  realtime    last_change;
+  logic [5:0] code_seen;
+  logic       enable_seen;
+  logic       integrate_seen;
+  logic       precharge_seen;
+  realtime    code_changed;
+  realtime    precharge_rose;
+
+  // The SR latch of the comparator powers up in either state.
+  initial begin
+    slow           = 1'bx;
+    gm_zero        = 0.0;
+    offset_mv      = 0.0;
+    delay_ns       = 5.0;
+    violations     = 0;
+    strobes        = 0;
+    swing_mv       = 0.0;
+    integrated_ns  = 0.0;
+    last_change    = 0.0;
+    code_seen      = code;
+    enable_seen    = 1'b0;
+    integrate_seen = 1'b0;
+    precharge_seen = 1'b0;
+    code_changed   = 0.0;
+    precharge_rose = 0.0;
+  end
+
+  // GM AGAINST CODE
+  function automatic real gm_at(input real position);
+    gm_at = gm_zero * ((1.0 + position / OFFSET_UNITS) ** ALPHA);
+  endfunction
+
+  function automatic real input_mv();
+    input_mv = RATIO * REFERENCE_MV;
+  endfunction
+
+  // Swing in mV over one nominal integration at a code
+  function automatic real nominal_swing_mv(input int at_code);
+    nominal_swing_mv = gm_at(real'(at_code)) * input_mv() * PERIOD_NS * 1e-9 / CAPACITANCE_F;
+  endfunction
+
+  // The threshold lies at a real code position, for example 31.5 for a lock at 31.
+  task automatic configure(input real position, input real offset, input real delay);
+    gm_zero   = REFERENCE_MV * CAPACITANCE_F
+                / (input_mv() * PERIOD_NS * 1e-9 * ((1.0 + position / OFFSET_UNITS) ** ALPHA));
+    offset_mv = offset;
+    delay_ns  = delay;
+  endtask
+
+  // Highest code whose nominal integration is still slow, 0 when none is
+  function automatic int expected_code();
+    expected_code = 0;
+    for (int trial = 0; trial < 64; trial++)
+      if (nominal_swing_mv(trial) < REFERENCE_MV + offset_mv) expected_code = trial;
+  endfunction
+
+  function automatic real first_step_pct();
+    first_step_pct = 100.0 * (((1.0 + 1.0 / OFFSET_UNITS) ** ALPHA) - 1.0);
+  endfunction
+
+  // INTEGRATOR
+  // The swing grows with the Gm of the code that the tails carry while integrate is high.
+  // Precharge holds both capacitors on the references, and without enable the tails are off.
+  task automatic advance();
+    if (integrate_seen === 1'b1 && precharge_seen === 1'b0) begin
+      integrated_ns = integrated_ns + ($realtime - last_change);
+      if (enable_seen === 1'b1 && !$isunknown(code_seen))
+        swing_mv = swing_mv + gm_at(real'(code_seen)) * input_mv()
+                   * ($realtime - last_change) * 1e-9 / CAPACITANCE_F;
+      else if (enable_seen !== 1'b0 && $realtime > last_change) begin
+        $display("VIOLATION at %0.3f ns: integration with unknown code or enable", $realtime);
+        violations++;
+      end
+    end
+    last_change = $realtime;
+  endtask
+
+  always @(code or enable or precharge or integrate) begin
+    advance();
+    if (code !== code_seen) code_changed = $realtime;
+    if (precharge === 1'b1 && precharge_seen !== 1'b1) precharge_rose = $realtime;
+    if (precharge !== 1'b0) begin
+      swing_mv      = 0.0;
+      integrated_ns = 0.0;
+    end
+    code_seen      = code;
+    enable_seen    = enable;
+    integrate_seen = integrate;
+    precharge_seen = precharge;
+  end
+
+  // SETTLING BEFORE AN INTEGRATION
+  // The tails settle for three periods after a code change, and the capacitors need one
+  // period of precharge.
+  always @(posedge integrate) begin
+    if (precharge === 1'b1) begin
+      $display("VIOLATION at %0.3f ns: integrate while precharge is high", $realtime);
+      violations++;
+    end
+    if ($realtime - code_changed < 3.0 * PERIOD_NS - 0.001) begin
+      $display("VIOLATION at %0.3f ns: integration %0.1f ns after a code change",
+               $realtime, $realtime - code_changed);
+      violations++;
+    end
+    if ($realtime - precharge_rose < PERIOD_NS - 0.001) begin
+      $display("VIOLATION at %0.3f ns: integration after %0.1f ns of precharge",
+               $realtime, $realtime - precharge_rose);
+      violations++;
+    end
+  end
+
+  // COMPARATOR
+  // The decision reaches slow delay_ns after the strobe rises and holds until the next
+  // strobe, as the SR latch does.
+  // The latch decides 1 ps after the edge, once the logic's other outputs of that edge
+  // have settled in the simulator.
+  always @(posedge strobe) begin : decide
+    logic decision;
+    strobes++;
+    #0.001;
+    advance();
+    if (integrate === 1'b1) begin
+      $display("VIOLATION at %0.3f ns: strobe during the integration", $realtime);
+      violations++;
+    end
+    if (integrated_ns <= 0.0) begin
+      $display("VIOLATION at %0.3f ns: strobe without an integration", $realtime);
+      violations++;
+    end
+    decision = (swing_mv < REFERENCE_MV + offset_mv);
+    #(delay_ns - 0.001) slow = decision;
+  end
+
+endmodule

@@ -68,14 +68,17 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 ## Use
 
-KREL needs these tools on the path: `signoff` (the project's sign-off command), ngspice with Verilator support (`ngspice vlnggen`), Verilator, KLayout's Python module (pinned in requirements.txt), GNU make and Python 3 with the packages in requirements.txt. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+KREL needs these tools on the path: `signoff` (the project's sign-off command), ngspice with Verilator support (`ngspice vlnggen`), Verilator, Icarus Verilog (`iverilog`, `vvp`), OpenVAF, OpenROAD and Yosys with the stock OpenROAD-flow-scripts at `$FLOW_HOME`, KLayout's Python module (pinned in requirements.txt), GNU make and Python 3 with the packages in requirements.txt. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | Does |
 |---|---|
-| `make` | builds the generated netlist (ngspice measures each node's capacitance at tt), the logic library for d_cosim, the drawn middle biquad's schematic and its GDS in build/layout |
+| `make` | builds the generated netlist (ngspice measures each node's capacitance at tt), the logic library for d_cosim, the Verilog-A model (OpenVAF), the drawn middle biquad's schematic and its GDS in build/layout |
 | `make sim` | builds everything, then runs the main bench at the typical corner and prints its figures |
 | `make test` | runs the Python tests, our own LU.b and wide-metal checks on the GDS, then `signoff run` on signoff/krel.toml and signoff/krel_biquad.toml |
 | `make -j6 crossings` | runs each block's shortest bench and `calibrate` at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow alone, as the bench `flow` does |
+| `make -j4 records` | runs the long records on the model outside CI: the 64-code edge sweep, THD against amplitude and frequency, and two-tone IM3 (doc/model_records.md) |
+| `make plots RUNS=... RUN=...` | redraws the datasheet's plots from the run folders of one sign-off |
 | `make layout-plot` | redraws doc/plots/biquad_mid_layout.png |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the pinned Python packages, builds from source, prints signoff/pending, runs `make test` and fails on SIGNOFF FAIL.
@@ -85,11 +88,13 @@ KREL needs these tools on the path: `signoff` (the project's sign-off command), 
 | Path | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit per block, sizes.spice, which krel/synthesis.py generates, and biquad_mid_drawn.spice, the drawn cell's schematic, which layout/biquad_mid_netlist.py generates |
-| rtl/ | the calibration sequencer, its d_cosim wrapper and a function model of the kit's clock gate for Verilator |
-| bench/ | the decks of `ota`, `bias`, `buffer`, `comparator`, `replica`, `main` and `biquad`, the command benches `calibrate` and `nodes`, the ADC sampler and the d_cosim top |
+| rtl/ | the calibration sequencer, its d_cosim wrapper, a function model of the kit's clock gate for Verilator, and in rtl/tb the logic's self-checking bench, its replica and comparator model and its reset test |
+| model/ | the Verilog-A model of the filter and its tuning loop |
+| flow/ | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
+| bench/ | the decks of `ota`, `bias`, `buffer`, `comparator`, `replica`, `main` and `biquad`, the command benches `calibrate`, `nodes`, `model`, `logic` and the figures of `flow`, the ADC sampler and the d_cosim top |
 | layout/ | the klayout.db script of the middle biquad, its netlist generator and its picture |
 | crossings/ | the configuration of the crossing runs |
-| krel/ | ladder synthesis, measurements, the figure scripts of the benches and our own layout rule checks |
+| krel/ | ladder synthesis, measurements, the model's characterisation and long records, the figure scripts of the benches, the plots and our own layout rule checks |
 | tests/ | tests of the measurements and the synthesis, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes, review table, crossing table and plots |

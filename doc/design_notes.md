@@ -179,6 +179,17 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Cause: after lock the logic released the replica's precharge, so its capacitors floated on leakage alone, and the Newton steps wandered.
 - Fix: the logic keeps the precharge on while it is idle, so the capacitors wait on the references, and calibrate holds the replica in that state. A nodeset on the filter's state nodes, which we had added first, is no longer needed and is gone. calibrate converges at the five corners without it, with the figures of the CI run.
 
+### Model edge at ss_hot from the node benches
+
+- Seen: the first model bench put the Verilog-A filter's edge 3.5 % below the transistors' at ss_hot (18.65 against 19.32 MHz), and 0.1 to 1.2 % below at the other corners. The model rippled 1.68 dB where the transistors ripple 1.19 dB.
+- Cause: the node benches held every node at 0.80 V with a voltage source, and read the loss at 100 kHz. In the filter each node's own common-mode feedback sets its level, 0.765 V at ss_hot, where the output conductance near saturation is lower. The loss also falls between 100 kHz and the edge, and the model's lead resistor sat in front of the whole node capacitance rather than the cmim alone.
+- Fix: the node benches inject an AC current and leave the level to the OTAs' feedback, the loss is read at 20 MHz with the lead and the self-coupled OTA taken out as the model builds them, and the model keeps the cmim behind its lead apart from the rest of the node. The edge error is now -0.18 to -0.77 % at the five corners, with the middle biquad extracted (`signoff sim ... model` of this tree).
+
+### Trim table in Icarus
+
+- Seen: Icarus 13 stops on the logic's table of trims ("unpacked array parameters are not supported yet"), so the logic bench could not compile it.
+- Fix: the table is one packed 40-bit vector read with an indexed part select. Verilator and the d_cosim library take the same source, and the test that ties the benches' trims to the logic reads the new form.
+
 ## Open
 
 ### Loss trim and the supply
