@@ -1,7 +1,7 @@
 KREL design review
 ==================
 
-The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the CI run named in the README and of signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
+The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad, M1 and M2 with the model and the logic bench. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the CI run named in the README and of signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - A level-sensitive request held until ``locked`` restarts the search forever, and a 20 ns pulse can be missed.
      - medium
      - A request is a rising edge of the synchronised ``cal_req``, high and low for at least two clock periods.
-     - logic bench with a request held past a whole calibration
-     - RTL fixed, logic bench not built
+     - ``logic`` row ``logic_bench``, cases with a request held past a whole calibration and with a request during the final settle
+     - met, one calibration per request in Icarus and Verilator
    * - S4
      - A 1 kohm reference leaves 8 % of the 300 mV precharge missing, and the loop accepts a low Gm.
      - medium
@@ -180,4 +180,16 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - The middle biquad's schematic carries V3's extracted wiring as a wire load, and synthesis takes it off V3's cmim.
      - ``ripple`` at every corner with the cell extracted
+     - fixed
+   * - M1
+     - The model locks through its own replica relation, one code away from the transistor loop at tt (19 against 18) and at ss_hot (54 against 55). At ss_hot the model's edge at its code is 19.17 MHz, below the edge band.
+     - low
+     - None. The model bench compares both filters at the model's code, where they agree within 0.77 percent. The step of one code lies within the loop's rounding, and the transistor filter meets its edge row at its own code.
+     - ``model`` row ``model_edge`` at every corner, ``model_code`` printed
+     - met, difference recorded
+   * - M2
+     - The first logic bench checked the code, the trim, the count of calibrations and searches, and lock within 64 cycles. A wake of 21 cycles, a longer final settle, a synchroniser of one stage and a request in a search that wakes the replica again instead of restarting the search all passed it.
+     - low
+     - The bench now checks each lock against its designed time, 50 cycles from the release of ``rst_n``, 51 from a request and 43 from a request in a search. Of eight trial mutations of krel_cal run in Icarus, it catches six. The two it passes, a request synchroniser reset to zero and one with no reset, pass on an edge that arrives while the logic is held in reset or during the wake, where a request is absorbed by design, so their outputs do not differ.
+     - ``logic`` row ``logic_bench``, the planted fault restart_keeps_code
      - fixed

@@ -6,6 +6,12 @@ module krel_cal_tb;
   // LIMITS
   localparam real PERIOD_NS   = 40.0;   // 25 MHz
   localparam int  LOCK_LIMIT  = 64;     // cycles from the release of rst_n to locked
+
+  // DESIGNED LOCK TIMES
+  // Cycles to locked, counted from the release of rst_n or from the rise of cal_req
+  localparam int  POWER_UP_CYCLES = 50;  // 2 synchroniser, 1 take, 8 wake, 36 search, 3 settle
+  localparam int  REQUEST_CYCLES  = 51;  // 3 synchroniser and edge, 1 take, then as above
+  localparam int  RESTART_CYCLES  = 43;  // a request in a search skips the wake
   localparam int  WAIT_LIMIT  = 100;    // cycles to wait for a lock before giving up
   localparam int  CYCLE_LIMIT = 20000;  // whole bench
 
@@ -200,7 +206,8 @@ module krel_cal_tb;
   endtask
 
   // The locked state, with lock_cycles counted from the event that started the calibration
-  task automatic check_lock(input int expected, input int unsigned taken);
+  task automatic check_lock(input int expected, input int unsigned taken,
+                            input int unsigned designed);
     check(locked === 1'b1, "locked is not high");
     check(code === 6'(expected), $sformatf("code %0d, expected %0d", code, expected));
     check(trim === 5'(expected_trim(expected)),
@@ -209,6 +216,7 @@ module krel_cal_tb;
           "replica not idle after lock");
     check(search_steps == 6, $sformatf("last search took %0d integrations", search_steps));
     check(taken <= LOCK_LIMIT, $sformatf("lock took %0d cycles", taken));
+    check(taken == designed, $sformatf("lock took %0d cycles, designed %0d", taken, designed));
     $display("CASE %s: code %0d, expected %0d, trim %0d, lock in %0d cycles",
              case_name, code, expected, trim, taken);
   endtask
@@ -268,7 +276,7 @@ module krel_cal_tb;
     reset_release(3, phase);
     mark();
     wait_lock(seen);
-    check_lock(expected, lock_cycles);
+    check_lock(expected, lock_cycles, POWER_UP_CYCLES);
     note_lock(lock_cycles);
     check_runs(1, 1);
     check_quiet(100);
@@ -284,7 +292,7 @@ module krel_cal_tb;
     wait_cycles(2, 17.1);
     request(85.3);
     wait_lock(seen);
-    check_lock(45, relock_cycles);
+    check_lock(45, relock_cycles, REQUEST_CYCLES);
     check(unlocks - mark_unlocks == 1, "locked did not fall once");
     check(late_steps == 0, $sformatf("%0d integrations before the search", late_steps));
     check_runs(1, 1);
@@ -304,7 +312,7 @@ module krel_cal_tb;
     set_replica(50.5, -0.4, 6.0, 50);
     request(85.3);
     wait_lock(seen);
-    check_lock(50, relock_cycles);
+    check_lock(50, relock_cycles, RESTART_CYCLES);
     // The bit in flight when the request is taken may still integrate.
     check(!awaiting && late_steps <= 1,
           $sformatf("%0d integrations between the request and the restart", late_steps));
@@ -325,7 +333,7 @@ module krel_cal_tb;
     wait_cycles(1, 22.4);
     request(91.7);
     wait_lock(seen);
-    check_lock(50, lock_cycles);
+    check_lock(50, lock_cycles, POWER_UP_CYCLES);
     note_lock(lock_cycles);
     check_runs(1, 1);
     check_quiet(150);
@@ -345,7 +353,7 @@ module krel_cal_tb;
     request(88.8);
     wait_cycles(120, 3.3);
     check(locks - mark_locks == 1, $sformatf("%0d locks", locks - mark_locks));
-    check_lock(52, relock_cycles);
+    check_lock(52, relock_cycles, REQUEST_CYCLES);
     check_runs(2, 2);
   endtask
 
@@ -360,7 +368,7 @@ module krel_cal_tb;
     wait_cycles(130, 26.2);
     check(locks - mark_locks == 1, $sformatf("%0d locks while cal_req was high",
                                                locks - mark_locks));
-    check_lock(12, relock_cycles);
+    check_lock(12, relock_cycles, REQUEST_CYCLES);
     cal_req = 1'b0;
     check_quiet(150);
     check_runs(1, 1);
@@ -377,7 +385,7 @@ module krel_cal_tb;
     wait_cycles(100, 4.4);
     cal_req = 1'b0;
     check(locks - mark_locks == 1, $sformatf("%0d locks", locks - mark_locks));
-    check_lock(40, lock_cycles);
+    check_lock(40, lock_cycles, POWER_UP_CYCLES);
     note_lock(lock_cycles);
     check_quiet(150);
     check_runs(1, 1);
@@ -401,7 +409,7 @@ module krel_cal_tb;
     rst_n = 1'b1;
     mark();
     wait_lock(seen);
-    check_lock(5, lock_cycles);
+    check_lock(5, lock_cycles, POWER_UP_CYCLES);
     note_lock(lock_cycles);
     check_runs(1, 1);
     check_quiet(150);
@@ -424,7 +432,7 @@ module krel_cal_tb;
     mark();
     wait_cycles(200, 1.0);
     check(locks - mark_locks == 1, $sformatf("%0d locks", locks - mark_locks));
-    check_lock(25, lock_cycles);
+    check_lock(25, lock_cycles, POWER_UP_CYCLES);
     note_lock(lock_cycles);
     check_runs(1, 1);
   endtask

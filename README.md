@@ -26,43 +26,60 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 07f528c, with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 22 minutes. An earlier CI run of d9ba313, before a review removed a nodeset from `calibrate` and restated one expression of the logic, gave the same figures. `calibrate` and `main` run the transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. The other benches are schematics, and `biquad` is the drawn cell extracted. The bench of each row is named in the last column.
+All figures come from one run of .ci/run on a clean clone of commit 0c389b1 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 35 minutes. The last column names the bench and what it simulates.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
-| Locked code | printed | 18 | 43 | 4 | 55 | 0 | calibrate |
-| Loss trim from the table | printed | 4 | 14 | 1 | 26 | 0 | calibrate |
-| Passband edge (MHz) | 19.2 to 20.8 | 19.98 | 20.01 | 19.59 | 19.40 | 19.99 | calibrate |
-| Edge at code 32, uncalibrated (MHz) | printed | 22.63 | 18.27 | 25.66 | 16.69 | 28.88 | calibrate |
-| Edge step at the locked code (%) | printed | 1.04 | 0.66 | 1.41 | 0.43 | 1.78 | calibrate |
-| Passband ripple (dB) | at most 1.5 | 1.17 | 1.19 | 1.14 | 1.20 | 1.34 | calibrate |
-| Attenuation 40 to 200 MHz (dB) | at least 40 | 49.7 | 51.0 | 48.2 | 49.5 | 48.5 | calibrate |
-| Notch depths at the two zeros (dB) | printed | 56.1, 52.6 | 64.2, 53.2 | 51.9, 51.2 | 60.4, 51.8 | 52.7, 51.4 | calibrate |
-| Lock (cycles) | at most 64 | 50 | 50 | 50 | 50 | 50 | calibrate |
-| Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 293 | 272 | 358 | 333 | 290 | calibrate |
-| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -61.0 | -60.0 | -62.7 | -61.2 | -55.9 | main |
-| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 49.7 | 51.2 | 47.7 | 49.2 | 48.2 | main |
-| Code change after a request | at most 1 | 0 | 0 | 0 | 0 | 0 | main |
-| Supply power after lock (mW) | at most 2.5 at tt | 1.52 | 1.39 | 2.08 | 2.30 | 1.32 | main |
-| Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota |
-| Common-mode phase margin (deg) | at least 45 | 80.9 | 82.6 | 81.9 | 84.9 | 78.5 | ota |
-| Headroom window less the node swing (mV) | printed | 243 | 158 | 222 | -14 | 412 | ota |
-| Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias |
-| Node capacitance against the replica (%) | at most 1 (project) | 0.14 | 0.31 | 1.48 | 1.78 | 0.65 | nodes |
-| Replica load margin (mV) | at least 0 (project) | 167 | 68 | 237 | 23 | 274 | replica |
-| Comparator delay at 1 mV (ns) | at most 15 (project) | 5.1 | 7.0 | 5.0 | 9.4 | 3.5 | comparator |
-| Buffer THD with the sampler, 100 mVpp, 2 MHz (dBc) | at most -45 (project) | -104.5 | -95.6 | -106.5 | -90.9 | -108.8 | buffer |
-| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.36 | -0.60 | -2.97 | -0.95 | -2.18 | biquad |
+| Locked code | printed | 18 | 43 | 4 | 55 | 0 | calibrate, extracted |
+| Loss trim from the table | printed | 4 | 14 | 1 | 26 | 0 | calibrate, extracted |
+| Passband edge (MHz) | 19.2 to 20.8 | 19.98 | 20.01 | 19.59 | 19.40 | 19.99 | calibrate, extracted |
+| Edge at code 32, uncalibrated (MHz) | printed | 22.63 | 18.27 | 25.66 | 16.69 | 28.88 | calibrate, extracted |
+| Edge step at the locked code (%) | printed | 1.04 | 0.66 | 1.41 | 0.43 | 1.78 | calibrate, extracted |
+| Passband ripple (dB) | at most 1.5 | 1.17 | 1.19 | 1.14 | 1.20 | 1.34 | calibrate, extracted |
+| Attenuation 40 to 200 MHz (dB) | at least 40 | 49.7 | 51.0 | 48.2 | 49.5 | 48.5 | calibrate, extracted |
+| Notch depths at the two zeros (dB) | printed | 56.1, 52.6 | 64.2, 53.2 | 51.9, 51.2 | 60.4, 51.8 | 52.7, 51.4 | calibrate, extracted |
+| Lock (cycles) | at most 64 | 50 | 50 | 50 | 50 | 50 | calibrate, extracted |
+| Output noise, 10 Hz to 20 MHz, from .noise (uVrms) | at most 500 at tt | 293 | | | | | calibrate, extracted |
+| THD at 100 mVpp, 2 MHz (dBc) | at most -35 | -61.0 | -60.0 | -62.7 | -61.2 | -55.9 | main, extracted |
+| Alias rejection, 60 against 5 MHz (dB) | at least 40 | 49.7 | 51.2 | 47.7 | 49.2 | 48.2 | main, extracted |
+| Code change after a request | at most 1 | 0 | 0 | 0 | 0 | 0 | main, extracted |
+| Supply power after lock (mW) | at most 2.5 at tt | 1.52 | | | | | main, extracted |
+| Model's own lock code | printed | 19 | 43 | 4 | 54 | 0 | model, model |
+| Model edge at that code (MHz) | printed | 20.07 | 19.87 | 19.55 | 19.17 | 19.90 | model, model |
+| Transistor edge at the same code (MHz) | printed | 20.19 | 20.01 | 19.59 | 19.32 | 19.99 | model, extracted |
+| Model edge against the transistors (%) | within 2 | -0.58 | -0.67 | -0.18 | -0.77 | -0.44 | model |
+| Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota, schematic |
+| Common-mode phase margin (deg) | at least 45 | 80.9 | 82.6 | 81.9 | 84.9 | 78.5 | ota, schematic |
+| Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias, schematic |
+| Node capacitance against the replica (%) | at most 1 (project) | 0.14 | 0.31 | 1.48 | 1.78 | 0.65 | nodes, schematic |
+| Replica load margin (mV) | at least 0 (project) | 167 | 68 | 237 | 23 | 274 | replica, schematic |
+| Comparator delay at 1 mV (ns) | at most 15 (project) | 5.1 | 7.0 | 5.0 | 9.4 | 3.5 | comparator, schematic |
+| Buffer THD with the sampler, 100 mVpp, 2 MHz (dBc) | at most -45 (project) | -104.5 | -95.6 | -106.5 | -90.9 | -108.8 | buffer, schematic |
+| Middle biquad resonance against the replica's unit integrator (%) | -4 to 4 | -1.36 | -0.60 | -2.97 | -0.95 | -2.18 | biquad, extracted cell |
 
-Over 10 mismatch samples at tt the edge lies between 18.99 and 20.52 MHz (limit 18.8 to 21.2), with lock codes from 13 to 21, trims of 3 and 4 and ripple from 1.14 to 1.22 dB. The comparator's offset sigma over 30 samples at tt is 0.97 mV (project limit 1.5 mV).
+Rows that no process corner bears on:
 
-Notes on the table:
+| Row | Limit | Result | Bench, kind |
+|---|---|---|---|
+| Edge over 10 mismatch samples at tt (MHz) | 18.8 to 21.2 | 18.99 to 20.52, lock codes 13 to 21, trims 3 and 4 | calibrate, extracted |
+| Comparator offset sigma over 30 samples at tt (mV) | at most 1.5 (project) | 0.97 | comparator, schematic |
+| Logic bench failures | 0 | 0 in Icarus and in Verilator, over 22 cases | logic, RTL |
+| Unknown outputs after reset | 0 | 0 over 5 reset scenarios | logic, RTL in Icarus |
+| Lock in the logic bench (cycles) | at most 64 | 50 in every case | logic, RTL |
+| Routing violations of the calibration logic | 0 | 0 | flow, routed |
+| Worst slack at the slow corner (ns) | at least 0 | 0.308 (hold), setup 8.77 | flow, routed |
+| Worst slack at the fast corner (ns) | at least 0 | 0.100 (hold), setup 9.49 | flow, routed |
 
-- The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis.
+Notes:
+
+- The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis. The specification sets noise and power at tt only.
 - Power per branch at tt, from `main`: filter 0.85 mW, bias block and DAC 0.40 mW, output buffer 0.28 mW, replica and comparator after lock under 1 uW.
-- The largest per-side swing of V3 during the tones is 22 to 27 mV. The `ota` bench's headroom takes 35 mV.
+- The model locks through its own replica relation. Its code differs from the transistor loop's by one at tt (19 against 18) and at ss_hot (54 against 55), which lies within the loop's rounding. The model bench compares both filters at the model's code.
+- The flow places and routes krel_cal alone in 120 by 121 um with 257 cells, at a 25 MHz clock with a 5 percent derate. Its worst slack at both corners is hold.
 - The stretch rows: the edge lies within 2 percent at tt, ss_cold and ff_cold, and 50 dB of attenuation is reached at ss_cold only.
-- The crossings of the ranges are in doc/crossings.md, from `make -j6 crossings` outside CI. There the filter misses the edge and ripple at 1.08 V and 105 C with fast transistors or bcs passives, and the ripple at ss, 1.32 V and 105 C. The loss trim follows the code and not the supply, and at 105 C the node capacitance departs from the replica's.
+- The node capacitance row misses its project limit of 1 percent at the hot corners. The filter's edge still meets its row there. It is listed in signoff/pending with the other open items.
+- Outside the five corners, at the crossings of the supply, temperature and passive ranges, the filter misses the edge and ripple at 1.08 V and 105 C with fast transistors or bcs passives, and the ripple at ss, 1.32 V and 105 C (doc/crossings.md, from `make -j6 crossings`, not part of CI).
+- The long records on the model, the 64-code edge sweep, THD and two-tone IM3, are in doc/model_records.md.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures.
 

@@ -4,7 +4,7 @@ We ran the behavioural model model/krel_filter.va over its 64 codes, and for THD
 
 ## Runs
 
-We made every record with one command, on 2026-12-24 from 11:19 to 11:22 UTC, in 179 s of wall time on four cores.
+We made every record with one command on a clean clone of commit 0c389b1, on 2026-12-24 from 15:14 to 15:17 UTC, in 162 s of wall time on four cores. An earlier run on the uncommitted tree of the same sources gave the same tables.
 
 ```
 make -j4 records
