@@ -26,7 +26,7 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-All figures come from one run of .ci/run on a clean clone of commit 0c389b1 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 35 minutes. The last column names the bench and what it simulates.
+All figures come from one run of .ci/run on a clean clone of commit 04c4fb7 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 37 minutes. An earlier CI run of 0c389b1, before the logic bench checked each lock against its designed time, gave the same figures. The last column names the bench and what it simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|

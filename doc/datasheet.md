@@ -69,7 +69,7 @@ While a calibration runs, the filter follows the trial code and `locked` is low.
 
 Each figure below names the run that made it and what it simulates. "Extracted" means transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. "Schematic" means transistors with estimated wire loads. "Model" means the Verilog-A model with parameters characterised on the schematic at that corner.
 
-All figures come from one run of .ci/run on a clean clone of commit 0c389b1 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 35 minutes. The last column names the bench and what it simulates.
+All figures come from one run of .ci/run on a clean clone of commit 04c4fb7 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 37 minutes. An earlier CI run of 0c389b1, before the logic bench checked each lock against its designed time, gave the same figures. The last column names the bench and what it simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Notes:
 
 ![Middle biquad, drawn](plots/biquad_mid_layout.png)
 
-- The response, passband detail and calibration trajectory are drawn from the `calibrate` runs of the CI run of 0c389b1, with `make plots RUNS=build/signoff/krel/spec RUN="CI run of 0c389b1"` on that clone. They are transistor figures with the middle biquad extracted.
+- The response, passband detail and calibration trajectory are drawn from the `calibrate` runs of the CI run of 04c4fb7, with `make plots RUNS=build/signoff/krel/spec RUN="CI run of 04c4fb7"` on that clone. They are transistor figures with the middle biquad extracted.
 - The request and tone record is the `main` bench at tt of the same run.
 - The code sweep and THD curves come from the Verilog-A model, from `make -j4 records` on a clean clone of 0c389b1 (doc/model_records.md). They are model figures and not transistor figures.
 - The drawn cell is the middle biquad's layout from `make`, drawn by KLayout.

@@ -190,6 +190,12 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 - Seen: Icarus 13 stops on the logic's table of trims ("unpacked array parameters are not supported yet"), so the logic bench could not compile it.
 - Fix: the table is one packed 40-bit vector read with an indexed part select. Verilator and the d_cosim library take the same source, and the test that ties the benches' trims to the logic reads the new form.
 
+### Logic bench blind to the lock time
+
+- Seen: the first logic bench passed a krel_cal with a 21-cycle wake, one with a longer final settle, one with a single-stage reset synchroniser and one that woke the replica again on a request in a search. Each still locked to the right code within 64 cycles.
+- Cause: the bench checked lock against the limit of 64 cycles and not against the sequence's own timing.
+- Fix: every lock is now checked against its designed time (50 cycles from the release of `rst_n`, 51 from a request, 43 from a request in a search). Of eight trial mutations run in Icarus, the bench catches six. The other two change the request synchroniser's reset, and their outputs do not differ from the design's. The design itself meets every designed time in the CI run of 04c4fb7.
+
 ## Open
 
 ### Loss trim and the supply
@@ -256,9 +262,3 @@ These were the open notes of the first circuit. The notes above replace them.
 
 - Seen: a scratch mismatch run of the comparator alone at tt gave an input offset sigma of 4.1 mV, against the 1.5 mV budget.
 - Now: the edge over 10 mismatch samples at tt still stays within 19.43 to 20.59 MHz. The budget needs a larger pair or an offset store.
-
-## Logic bench blind to the lock time
-
-- Failure: the first logic bench passed a krel_cal with a 21-cycle wake, one with a longer final settle, one with a single-stage reset synchroniser and one that woke the replica again on a request in a search. Each still locked to the right code within 64 cycles.
-- Cause: the bench checked lock against the limit of 64 cycles and not against the sequence's own timing.
-- Fix: every lock is now checked against its designed time (50 cycles from the release of `rst_n`, 51 from a request, 43 from a request in a search). Of eight trial mutations run in Icarus, the bench catches six. The other two change the request synchroniser's reset, and their outputs do not differ from the design's.
