@@ -15,9 +15,7 @@ def main():
     header = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
 
     # NODES WITH THEIR CAPACITORS
-    entries = synthesis.kept_entries(synthesis.gm_table(synthesis.ladder_elements())[0])
-    otas, negres, wires, _ = synthesis.read_cells(
-        {f"k_{a}_{b}": abs(v) for (a, b), v in entries.items()})
+    otas, negres, wires = synthesis.built_cells()
     nodes = synthesis.node_instances(otas, negres, wires)
     side = synthesis.read_sides()
     for node in synthesis.STATES:

@@ -169,15 +169,6 @@ def alter_loop_lines():
 
 # FIXTURES
 
-def filter_otas():
-    """The filter's couplings as built: into, from, sign and k."""
-    entries = synthesis.kept_entries(synthesis.gm_table(synthesis.ladder_elements())[0])
-    otas, negres, wires, _ = synthesis.read_cells(
-        {f"k_{into}_{source}": abs(value) for (into, source), value in entries.items()})
-    synthesis.check_signs(entries, otas)
-    return otas, negres, wires
-
-
 def coupling_lines(otas):
     lines = []
     for ota in otas:
@@ -223,7 +214,7 @@ def code_deck(models, vdd, code):
 
 
 def node_deck(models, vdd, code, trim):
-    otas, negres, wires = filter_otas()
+    otas, negres, wires = synthesis.built_cells()
     low_prints, edge_prints = [], []
     for ota in otas:
         name = f"{ota['into']}_{ota['from']}"
@@ -346,15 +337,15 @@ def code_law(models, vdd, folder, code=32):
     """Unit Gm over the codes, and the replica's capacitance and swing at code."""
     folder = pathlib.Path(folder)
     log = ngspice.run(code_deck(models, vdd, code), folder)
-    _, (unit_gm,) = spicedata.read_wrdata(folder / "unit_gm.txt", 1)
-    if len(unit_gm) != CODES:
-        raise CharacterisationError(f"the code sweep has {len(unit_gm)} codes, not {CODES}")
-    gm_zero, code_offset, alpha, law_error = fit_code_law(np.arange(CODES), unit_gm)
+    _, (measured,) = spicedata.read_wrdata(folder / "unit_gm.txt", 1)
+    if len(measured) != CODES:
+        raise CharacterisationError(f"the code sweep has {len(measured)} codes, not {CODES}")
+    gm_zero, code_offset, alpha, law_error = fit_code_law(np.arange(CODES), measured)
     capacitance = printed(log, "susceptance_replica") / (2 * np.pi * EDGE_FREQUENCY)
     if capacitance <= 0:
         raise CharacterisationError("the replica has no positive capacitance")
     parameters = {"gm_zero": gm_zero, "code_offset": code_offset, "alpha": alpha,
-                  "law_error_pct": law_error, "unit_gm": unit_gm,
+                  "law_error_pct": law_error, "unit_gm": measured,
                   "capacitance_replica": capacitance, "divider_ratio": divider_ratio()}
     ramp = printed(log, "replica_ramp")
     if ramp <= 0:
@@ -366,14 +357,14 @@ def code_law(models, vdd, folder, code=32):
 def node_parameters(parameters, models, vdd, code, trim, folder):
     """Couplings, nodes and limiting at code and trim, added to the code law's parameters."""
     folder = pathlib.Path(folder)
-    otas, _, _ = filter_otas()
+    otas, _, _ = synthesis.built_cells()
     log = ngspice.run(node_deck(models, vdd, code, trim), folder)
     voltage, (current,) = spicedata.read_wrdata(folder / "limit.txt", 1)
     parameters = dict(parameters)
     parameters["delay"] = excess_delay(printed(log, "unit_phase"), EDGE_FREQUENCY)
     parameters["limit"] = fit_limit(voltage, current)
     parameters["lead_resistance"] = printed(log, "lead_resistance")
-    unit = parameters["gm_zero"] * (1 + code / parameters["code_offset"]) ** parameters["alpha"]
+    unit = unit_gm(parameters, code)
     self_gm = {}
     for ota in otas:
         name = f"{ota['into']}_{ota['from']}"
@@ -397,13 +388,15 @@ def node_parameters(parameters, models, vdd, code, trim, folder):
 
 # REPLICA RELATION
 
+def unit_gm(parameters, code):
+    """Unit OTA's Gm at code, from the fitted code law."""
+    return parameters["gm_zero"] * (1 + code / parameters["code_offset"]) ** parameters["alpha"]
 
 
 def replica_swing(parameters, code, gain=1.0):
     """Replica's swing over one clock period at code, in units of the reference: gm T / C
     of its four unit OTAs on its capacitance, times the divider ratio."""
-    unit = parameters["gm_zero"] * (1 + code / parameters["code_offset"]) ** parameters["alpha"]
-    return (gain * 2 * REPLICA_UNITS * unit * CLOCK_PERIOD
+    return (gain * 2 * REPLICA_UNITS * unit_gm(parameters, code) * CLOCK_PERIOD
             / parameters["capacitance_replica"] * parameters["divider_ratio"])
 
 
@@ -436,7 +429,7 @@ NODE_PARAMETERS = {"c": "capacitance", "g": "conductance"}
 
 def model_card(parameters, code):
     """Parameter lines of the model card at code, -1 for the replica's own lock."""
-    otas, _, _ = filter_otas()
+    otas, _, _ = synthesis.built_cells()
     values = {"code": code}
     for name in ["gm_zero", "code_offset", "alpha", "limit", "delay", "replica_gain",
                  "divider_ratio", "lead_resistance"]:

@@ -578,6 +578,14 @@ def measure_capacitance(nodes, folder=CHARACTERISATION, models=None):
     return {name: float(found[name]) for name in nodes}
 
 
+def built_cells():
+    """OTAs, negative resistors and wire loads of the cells, checked against the kept table."""
+    entries = kept_entries(gm_table(ladder_elements())[0])
+    otas, negres, wires, _ = read_cells({f"k_{a}_{b}": abs(v) for (a, b), v in entries.items()})
+    check_signs(entries, otas)
+    return otas, negres, wires
+
+
 def read_sides():
     """Capacitor sides written to the sizes file, by node."""
     text = SIZES.read_text()

@@ -171,10 +171,39 @@ def test_model_card_names_only_model_parameters():
     for node in synthesis.STATES:
         parameters.update({f"conductance_{node}": 1e-6, f"capacitance_{node}": 50e-15,
                            f"cmim_{node}": 2.9e-12})
-    otas, _, _ = model.filter_otas()
+    otas, _, _ = synthesis.built_cells()
     for ota in otas:
         parameters[f"scale_{ota['into']}_{ota['from']}"] = 1.0
     card = model.model_card(parameters, 18)
     written = set(re.findall(r"^\+ (\w+)=", card, re.MULTILINE))
     assert written <= declared
     assert declared - written == {"common_mode"}
+
+
+# COUPLING SIGNS
+# The model writes each coupling's sign in its equations, and the card gives only |k|.
+# A current into the node is written as a negative contribution.
+MODEL_COUPLING = re.compile(r"I\((\w+)\) <\+ (-?)2 \* drive\(k_(\w+?)_(\w+) \*")
+
+
+def model_signs(text):
+    signs = {}
+    for into, negative, written_into, source in MODEL_COUPLING.findall(text):
+        assert into == written_into
+        signs[(into, source)] = 1 if negative else -1
+    return signs
+
+
+def test_model_signs_follow_the_cells():
+    otas, _, _ = synthesis.built_cells()
+    wired = {(ota["into"], ota["from"]): ota["sign"] for ota in otas}
+    assert model_signs(VERILOG_A) == wired
+
+
+def test_a_flipped_model_sign_is_caught():
+    flipped = VERILOG_A.replace("I(x4) <+ -2 * drive(k_x4_v2", "I(x4) <+ 2 * drive(k_x4_v2")
+    assert flipped != VERILOG_A
+    otas, _, _ = synthesis.built_cells()
+    wired = {(ota["into"], ota["from"]): ota["sign"] for ota in otas}
+    signs = model_signs(flipped)
+    assert [key for key in wired if signs[key] != wired[key]] == [("x4", "v2")]

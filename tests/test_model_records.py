@@ -26,7 +26,7 @@ def two_tones(tones=(0.020, 0.022), products=(2e-4, 1e-4), extra=(), settle=0.0,
 
 def card_parameters():
     """A complete set of the model card's parameters with round values."""
-    otas, _, _ = model_parameters.filter_otas()
+    otas, _, _ = synthesis.built_cells()
     parameters = {"gm_zero": 145e-6, "code_offset": 22.6, "alpha": 0.43, "limit": 0.29,
                   "delay": 160e-12, "replica_gain": 1.0, "divider_ratio": 0.1845,
                   "lead_resistance": 50.0, "capacitance_replica": 12e-12}
