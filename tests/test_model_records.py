@@ -85,15 +85,27 @@ def test_intermodulation_after_settling():
         pytest.approx(-40.0, abs=0.01)
 
 
-def test_intermodulation_from_a_record_file():
-    time, (values,) = spicedata.read_wrdata(CASES / "model_records_two_tone.txt", 1)
+def write_record(path, time, values):
+    """One record as ngspice's wrdata writes it: time and value on each line."""
+    path.write_text("".join(f" {t:.9e}  {v:.9e} \n" for t, v in zip(time, values)))
+
+
+def test_intermodulation_from_a_record_file(tmp_path):
+    time, values = two_tones(periods=1)
+    write_record(tmp_path / "two_tone.txt", time, values)
+    time, (values,) = spicedata.read_wrdata(tmp_path / "two_tone.txt", 1)
     assert model_records.intermodulation_db(time, values, LOW, HIGH, points_per_period=1000) \
         == pytest.approx(-40.0, abs=0.01)
 
 
-def test_cut_record_file_fails():
+def test_cut_record_file_fails(tmp_path):
+    time, values = two_tones(periods=1)
+    write_record(tmp_path / "two_tone.txt", time, values)
+    lines = (tmp_path / "two_tone.txt").read_text().splitlines()
+    lines[-1] = lines[-1].split()[0]
+    (tmp_path / "two_tone.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="columns"):
-        spicedata.read_wrdata(CASES / "model_records_two_tone_cut.txt", 1)
+        spicedata.read_wrdata(tmp_path / "two_tone.txt", 1)
 
 
 @pytest.mark.parametrize("low, high, message", [

@@ -90,7 +90,7 @@ All figures come from one run of .ci/run on a clean clone of commit 04c4fb7 with
 | Model's own lock code | printed | 19 | 43 | 4 | 54 | 0 | model, model |
 | Model edge at that code (MHz) | printed | 20.07 | 19.87 | 19.55 | 19.17 | 19.90 | model, model |
 | Transistor edge at the same code (MHz) | printed | 20.19 | 20.01 | 19.59 | 19.32 | 19.99 | model, extracted |
-| Model edge against the transistors (%) | within 2 | -0.58 | -0.67 | -0.18 | -0.77 | -0.44 | model |
+| Model edge against the transistors (%) | within 2 | -0.58 | -0.67 | -0.18 | -0.77 | -0.44 | model, model against extracted |
 | Largest Gm step between codes (%) | at most 2 | 1.82 | 1.92 | 1.70 | 1.78 | 1.80 | ota, schematic |
 | Common-mode phase margin (deg) | at least 45 | 80.9 | 82.6 | 81.9 | 84.9 | 78.5 | ota, schematic |
 | Bias start ratio, slow and fast ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | bias, schematic |
