@@ -26,7 +26,7 @@ The filter emulates a doubly terminated pi ladder with 19 fully differential OTA
 
 ## Results
 
-All figures come from one run of .ci/run on a clean clone of commit 04c4fb7 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 37 minutes. An earlier CI run of 0c389b1, before the logic bench checked each lock against its designed time, gave the same figures. The last column names the bench and what it simulates.
+All figures come from one run of .ci/run on a clean clone of commit 69993d4 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 34 minutes, against the 30 minutes that CI aims at. The earlier CI runs of 0c389b1 and 04c4fb7 gave the same figures, and the plots are drawn from the run of 04c4fb7. The last column names the bench and what it simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Notes:
 - Outside the five corners, at the crossings of the supply, temperature and passive ranges, the filter misses the edge and ripple at 1.08 V and 105 C with fast transistors or bcs passives, and the ripple at ss, 1.32 V and 105 C (doc/crossings.md, from `make -j6 crossings`, not part of CI).
 - The long records on the model, the 64-code edge sweep, THD and two-tone IM3, are in doc/model_records.md.
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figures.
+Rows that are not met are listed in signoff/pending with their best figures. Every part of the specification is built.
 
 ## Use
 

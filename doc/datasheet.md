@@ -69,7 +69,7 @@ While a calibration runs, the filter follows the trial code and `locked` is low.
 
 Each figure below names the run that made it and what it simulates. "Extracted" means transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. "Schematic" means transistors with estimated wire loads. "Model" means the Verilog-A model with parameters characterised on the schematic at that corner.
 
-All figures come from one run of .ci/run on a clean clone of commit 04c4fb7 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 37 minutes. An earlier CI run of 0c389b1, before the logic bench checked each lock against its designed time, gave the same figures. The last column names the bench and what it simulates.
+All figures come from one run of .ci/run on a clean clone of commit 69993d4 with an empty HOME, which ended SIGNOFF OPEN for krel (only the node capacitance row failed, and it is on the pending list) and SIGNOFF PASS for krel_biquad in 34 minutes, against the 30 minutes that CI aims at. The earlier CI runs of 0c389b1 and 04c4fb7 gave the same figures, and the plots are drawn from the run of 04c4fb7. The last column names the bench and what it simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
