@@ -115,6 +115,15 @@ build/crossings/%.log: all
 	  --out build/crossings/$* > $@.part 2>&1 \
 	  || echo "$* failed, see $@"; mv $@.part $@
 
+# CALIBRATION AT THE ENDS OF THE RANGES
+# calibrate alone at 1.08 and 1.32 V, 0 and 105 C, for tt, ss and ff, outside CI. The figures
+# go in build/crossings/calibrate.CORNER.log, as for the crossings above.
+ENDS := $(foreach process,tt ss ff,$(foreach supply,108 132,$(foreach end,cold hot,$(process)_$(supply)_$(end))))
+
+.PHONY: ends
+
+ends: $(foreach corner,$(ENDS),build/crossings/calibrate.$(corner).log)
+
 # LONG RECORDS ON THE MODEL
 # The Verilog-A model characterised at each corner, then its 64-code sweep, its THD and its
 # two-tone IM3 at the corner's lock code, outside CI. The runs go in build/records, the tables

@@ -7,8 +7,8 @@ KREL main: power-up and lock, a 2 MHz tone and the 5 plus 60 MHz pair into the A
 .model krel_logic d_cosim(simulation="$ROOT/build/cosim/krel_cal_cosim.so")
 
 * TIMELINE
-* The bias block takes up to 1.2 us to start from a 100 ns ramp, so rst_n rises at 1.21 us,
-* between two clock edges, as in calibrate. A search takes 56 cycles, so the first lock comes
+* rst_n rises at 1.21 us, between two clock edges, as in calibrate. The bias block is still
+* settling then at the slow corners, which the search tolerates. A search takes 56 cycles, so the first lock comes
 * near 3.45 us. The tone then runs for 1 us of settling and four periods and a little more, the
 * pair for 0.4 us of settling and one period of 5 MHz. The request comes after the pair, 5 ns
 * after a clock edge, and the relock 57 cycles later, near 9.57 us. krel/main_figures.py holds

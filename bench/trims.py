@@ -12,7 +12,7 @@ EDGE_LIMITS = (19.2e6, 20.8e6)
 TRIMS = range(32)
 
 
-# TRIMS THAT MEET THE RIPPLE
+# TRIMS THAT MEET THE EDGE AND THE RIPPLE
 def main():
     env = environment("trims")
     code, trim, cycles, out_of_range = calibrate(env)
@@ -21,8 +21,7 @@ def main():
     print(f"out_of_range = {out_of_range}")
 
     sweep = trim_sweep(env, code, TRIMS, "trims")
-    meeting = []
-    best = None
+    meeting = {}
     for level, held in sweep.items():
         frequency, values = held["frequency"], held["response"]
         ripple = measure.ripple_db(frequency, values)
@@ -30,15 +29,17 @@ def main():
         print(f"trim{level}_ripple_db = {ripple:.4f}")
         print(f"trim{level}_edge_mhz = {edge / 1e6:.4f}")
         if ripple <= RIPPLE_LIMIT and EDGE_LIMITS[0] <= edge <= EDGE_LIMITS[1]:
-            meeting.append(level)
-        if best is None or ripple < best[1]:
-            best = (level, ripple)
-    print(f"best_trim = {best[0]}")
-    print(f"best_ripple_db = {best[1]:.4f}")
+            meeting[level] = ripple
+
+    # A drooping response ripples little up to its low edge, so the best trim is the
+    # flattest of those that meet both rows.
+    print(f"trims_meeting = {len(meeting)}")
     if meeting:
+        best = min(meeting, key=meeting.get)
+        print(f"best_trim = {best}")
+        print(f"best_ripple_db = {meeting[best]:.4f}")
         print(f"lowest_trim = {min(meeting)}")
         print(f"highest_trim = {max(meeting)}")
-    print(f"trims_meeting = {len(meeting)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 KREL design review
 ==================
 
-The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad, M1 and M2 with the model and the logic bench. B1 to B14 come from the review of the built specification and A1 to A5 from the review of the revised plan (Design review, "Review of the built specification" and "Review of the revised plan"). B6, B8, B9, B10, B13 and A1 to A3 stay open for the second range and the model's repair. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the CI run named in the README and of signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
+The plan was reviewed twice before and during the first circuit. Findings R1 to R6 came from the first review, S1 to S6 from a second reading of the plan and the specification. The first circuit was then reviewed from its netlists and CI run (C1 to C9), and the revised plan once more (V1 to V5). L1 and L2 came with the loss trim and the extracted middle biquad, M1 and M2 with the model and the logic bench. B1 to B14 come from the review of the built specification and A1 to A5 from the review of the revised plan (Design review, "Review of the built specification" and "Review of the revised plan"). T1 came from a calibration of tt hot at the lowest supply. B6, B8, B9, B10, B13 and A1 to A3 stay open for the second range and the model's repair. Each finding keeps its failing case, severity, fix and the test or run that covers it. Status is that of the CI run named in the README and of signoff/pending, on transistors with the middle biquad extracted unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,9 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - As B14. The time per bench is in the README.
      - CI's wall time on a clean clone
      - open, CI ran 42 minutes on a clean clone of 9f14d74 and ``main`` 13 to 15 minutes per corner under its load (signoff/pending, ``ci_time``)
+   * - T1
+     - tt at 1.08 V and 105 C drooped 1 dB by 18.76 MHz with the interpolated trim of 7.
+     - low
+     - Edge read 1 dB below the peak. Entry set to 11 by trim sweeps.
+     - ``edge_typical_hot_low``, ``ripple_typical_hot_low``
+     - met, 1.13 V and 75 C pending

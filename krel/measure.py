@@ -1,8 +1,10 @@
 import numpy as np
 
-# The -3 dB point of the 1 dB, 55 dB fifth-order elliptic prototype lies at
-# 1.0247 times its ripple edge, so the edge is found from the -3 dB point.
-EDGE_TO_MINUS_3DB = 1.0247
+# The edge of a 1 dB ripple elliptic filter is where its gain last lies within
+# 1 dB of the passband maximum, as scipy.signal.ellip places it. The search
+# ends at the stopband's start.
+EDGE_RIPPLE_DB = 1.0
+EDGE_SEARCH_STOP = 40e6
 
 
 # INPUT CHECKS
@@ -107,9 +109,28 @@ def minus_3db_frequency(frequency, response):
     return float(np.exp(log_frequency))
 
 
-def passband_edge(frequency, response):
-    """Passband edge in the units of frequency."""
-    return minus_3db_frequency(frequency, response) / EDGE_TO_MINUS_3DB
+def passband_edge(frequency, response, ripple=EDGE_RIPPLE_DB, stop=EDGE_SEARCH_STOP):
+    """Highest frequency below stop at which the gain still lies within ripple
+    dB of its maximum below stop. A drooping passband gives a low edge."""
+    frequency, gain = _response_db(frequency, response)
+    ripple, stop = _number(ripple, "edge ripple"), _number(stop, "edge search stop")
+    if not ripple > 0:
+        raise ValueError("edge ripple must be positive")
+    _check_band(frequency, frequency[0], stop, "edge search")
+    below = frequency < stop
+    band = np.concatenate([gain[below], [_gain_at(frequency, gain, stop)]])
+    band_frequency = np.concatenate([frequency[below], [stop]])
+    target = band.max() - ripple
+    within = np.nonzero(band >= target)[0]
+    index = within[-1]
+    if index == band.size - 1:
+        raise ValueError(f"gain never falls {ripple:g} dB below its maximum "
+                         f"below {stop:g}")
+    low, high = index, index + 1
+    fraction = (band[low] - target) / (band[low] - band[high])
+    log_frequency = np.log(band_frequency[low]) + fraction * (
+        np.log(band_frequency[high]) - np.log(band_frequency[low]))
+    return float(np.exp(log_frequency))
 
 
 def dc_gain_db(frequency, response):

@@ -811,7 +811,7 @@ def main():
     built = ideal_response(entries)
     print("Ideal response                 full table    as built")
     rows = [("DC gain (dB)", "dc_gain_db", ".4f"), ("ripple to the edge (dB)", "ripple_db", ".4f"),
-            ("edge from -3 dB / 1.0247", "edge_ratio", ".4f"),
+            ("edge, 1 dB below the peak", "edge_ratio", ".4f"),
             ("-3 dB point / 1 rad/s", "minus_3db_ratio", ".5f"),
             ("stopband from 1.529 (dB)", "stopband_db", ".2f"),
             ("stopband 2 to 10 (dB)", "stopband_40_200_db", ".2f"),

@@ -31,10 +31,12 @@ module krel_cal #(
   // eighth of the code range in each of three supply bands, from trim sweeps at the crossings
   // of the specification's ranges with the middle biquad extracted. Entry 8 * band + eighth
   // sits in bits 5 * (8 * band + eighth) up, since Icarus takes no unpacked array parameter.
+  // Below 1.14 V the fourth eighth serves tt from about 55 to 105 C. Its 11 is the least that
+  // 1.08 V at 105 C takes, and one more than 1.13 V at 75 C takes.
   localparam logic [119:0] TRIM_TABLE = {
     5'd12, 5'd9,  5'd6,  5'd5, 5'd4, 5'd3, 5'd2, 5'd1,    // above 1.26 V
     5'd14, 5'd12, 5'd9,  5'd7, 5'd5, 5'd4, 5'd4, 5'd2,    // 1.14 to 1.26 V
-    5'd28, 5'd17, 5'd13, 5'd9, 5'd7, 5'd6, 5'd8, 5'd3     // below 1.14 V
+    5'd28, 5'd17, 5'd13, 5'd9, 5'd11, 5'd6, 5'd8, 5'd3    // below 1.14 V
   };
 
   // The two supply decisions are a thermometer code. Above the high tap counts as the top

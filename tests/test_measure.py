@@ -25,16 +25,68 @@ def shaped(gain_db_at):
 
 def test_edge_of_the_prototype():
     frequency, response = elliptic()
-    # The prototype's -3 dB point lies at 1.02487, the figure divides by 1.0247.
-    assert measure.passband_edge(frequency, response) == pytest.approx(20.0033e6, rel=2e-4)
+    # scipy places the edge where the gain last lies 1 dB below its passband maximum.
+    assert measure.passband_edge(frequency, response) == pytest.approx(F_EDGE, rel=1e-4)
     assert measure.minus_3db_frequency(frequency, response) == pytest.approx(
         1.02487 * F_EDGE, rel=2e-4)
 
 
 def test_edge_ignores_a_gain_offset():
     frequency, response = elliptic(gain=0.5, edge=10e6)
-    assert measure.passband_edge(frequency, response) == pytest.approx(10.0017e6, rel=2e-4)
+    assert measure.passband_edge(frequency, response) == pytest.approx(10e6, rel=1e-4)
     assert measure.dc_gain_db(frequency, response) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_edge_of_a_drooping_passband():
+    # 2 dB of droop at 15 MHz, so the gain lies 1 dB down at 15 MHz / sqrt(2), where the
+    # -3 dB point over 1.0247 would read 17.93 MHz.
+    frequency, response = shaped(lambda f: np.maximum(-2 * (f / 15e6) ** 2, -100))
+    assert measure.passband_edge(frequency, response) == pytest.approx(10.607e6, rel=2e-4)
+
+
+def test_edge_of_the_prototype_with_droop():
+    # The prototype with a droop of 0.5 dB at its edge, answered on a dense grid.
+    def gain(f):
+        _, response = signal.freqs_zpk(zeros, poles, scale, 2 * np.pi * f)
+        return 20 * np.log10(np.abs(response)) - 0.5 * (f / F_EDGE) ** 2
+    zeros, poles, scale = signal.ellip(5, 1, 55, 2 * np.pi * F_EDGE, analog=True,
+                                       output="zpk")
+    dense = np.linspace(15e6, 25e6, 200001)
+    dense_gain = gain(dense)
+    expected = dense[np.nonzero(dense_gain >= gain(np.array([1e4]))[0] - 1)[0][-1]]
+    frequency, response = shaped(gain)
+    edge = measure.passband_edge(frequency, response)
+    assert edge == pytest.approx(expected, rel=3e-4)
+    assert edge < 0.995 * F_EDGE
+
+
+def test_edge_takes_the_last_crossing_below_the_stopband():
+    # A dip to -1.3 dB at 5 MHz lies before the roll-off, whose -1 dB point is at
+    # 30 MHz (10^0.1 - 1)^(1/8) = 25.34 MHz.
+    def gain(f):
+        dip = -1.3 * np.exp(-np.log(f / 5e6) ** 2 / 0.01)
+        return dip - 10 * np.log10(1 + (f / 30e6) ** 8)
+    frequency, response = shaped(gain)
+    assert measure.passband_edge(frequency, response) == pytest.approx(25.34e6, rel=5e-4)
+
+
+@pytest.mark.parametrize("peaks", [(0.5, 0.2), (0.2, 0.5)])
+def test_edge_is_taken_from_the_highest_peak(peaks):
+    # Peaks at 2 and 10 MHz in either order. The roll-off crosses 0.5 - 1 dB at
+    # 30 MHz (10^0.05 - 1)^(1/8) = 23.07 MHz.
+    def gain(f):
+        bumps = (peaks[0] * np.exp(-np.log(f / 2e6) ** 2 / 0.01)
+                 + peaks[1] * np.exp(-np.log(f / 10e6) ** 2 / 0.01))
+        return bumps - 10 * np.log10(1 + (f / 30e6) ** 8)
+    frequency, response = shaped(gain)
+    assert measure.passband_edge(frequency, response) == pytest.approx(23.07e6, rel=5e-4)
+
+
+def test_edge_search_beyond_the_data_fails():
+    frequency, response = elliptic()
+    keep = frequency < 30e6
+    with pytest.raises(ValueError, match="cover"):
+        measure.passband_edge(frequency[keep], response[keep])
 
 
 def test_edge_takes_the_first_crossing():
@@ -49,7 +101,7 @@ def test_edge_takes_the_first_crossing():
 
 def test_ripple_and_stopband_of_the_prototype():
     frequency, response = elliptic(gain=0.25)
-    assert measure.ripple_db(frequency, response) == pytest.approx(1.01, abs=0.01)
+    assert measure.ripple_db(frequency, response) == pytest.approx(1.0, abs=0.002)
     assert measure.stopband_attenuation_db(frequency, response) == pytest.approx(55.0, abs=0.05)
 
 

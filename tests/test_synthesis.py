@@ -75,8 +75,8 @@ def test_full_table_response(table):
     figures = synthesis.ideal_response(table)
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["minus_3db_ratio"] == pytest.approx(1.0249, abs=2e-4)
-    # The edge sits just past 1 rad/s, so the ripple reads a little over 1 dB.
-    assert figures["ripple_db"] == pytest.approx(1.01, abs=0.01)
+    assert figures["edge_ratio"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["ripple_db"] == pytest.approx(1.0, abs=0.002)
     assert figures["stopband_db"] == pytest.approx(55.0, abs=0.1)
     assert figures["zeros"] == pytest.approx([1.589, 2.387], abs=1e-3)
     assert figures["highest_pole_q"] == pytest.approx(7.38, abs=0.01)
@@ -86,7 +86,8 @@ def test_built_table_response(built):
     # With every coupling built the zeros stay on the j axis, so the table as built keeps
     # the prototype's 55 dB, where dropping the two smallest gave 53.6 dB.
     figures = synthesis.ideal_response(built)
-    assert figures["ripple_db"] == pytest.approx(1.01, abs=0.02)
+    assert figures["edge_ratio"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["ripple_db"] == pytest.approx(1.0, abs=0.002)
     assert figures["stopband_40_200_db"] == pytest.approx(55.0, abs=0.2)
     assert figures["zeros"] == pytest.approx([1.589, 2.387], abs=2e-3)
     assert max(abs(part) for part in figures["zero_real_parts"]) < 1e-3

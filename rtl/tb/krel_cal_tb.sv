@@ -52,7 +52,7 @@ module krel_cal_tb;
   // The logic's table, one entry per eighth of the code range in each supply band
   function automatic int expected_trim(input int locked_code, input int band);
     int table_entries [3][8];
-    table_entries = '{'{3, 8, 6, 7, 9, 13, 17, 28},
+    table_entries = '{'{3, 8, 6, 11, 9, 13, 17, 28},
                       '{2, 4, 4, 5, 7, 9, 12, 14},
                       '{1, 2, 3, 4, 5, 6, 9, 12}};
     expected_trim = table_entries[band][locked_code / 8];

@@ -80,7 +80,7 @@ Notes:
 - THD is read from four whole periods of the 2 MHz tone after 1 us of settling, harmonics 2 to 9.
 - The stretch rows: the edge lies within 2 percent at every corner but ss_hot, and 50 dB of attenuation is reached at ss_cold only.
 - The stack margin at ff_hot, the code margin at ss_hot and ff_cold, the node capacitance at ss_hot and the edge at ff_hot and 1.08 V miss their rows. They are listed in signoff/pending with the attempts made.
-- The crossings of the supply, temperature and passive ranges are in doc/crossings.md (`make -j4 crossings`, outside CI), the edge's spread over mismatch by block in doc/mismatch_record.md (`make mismatch`) and the drawn cell's wire resistance in doc/wiring_record.md (`make wiring-record`, on an earlier circuit).
+- The crossings of the supply, temperature and passive ranges are in doc/crossings.md (`make -j4 crossings` and `make -j6 ends`, outside CI), the edge's spread over mismatch by block in doc/mismatch_record.md (`make mismatch`) and the drawn cell's wire resistance in doc/wiring_record.md (`make wiring-record`, on an earlier circuit).
 - The long records on the model, the 64-code edge sweep, THD and two-tone IM3, are in doc/model_records.md. They predate the chop and the supply reading.
 
 Rows that are not met are listed in signoff/pending with their best figures.
@@ -95,13 +95,14 @@ KREL needs these tools on the path: `signoff` (the project's sign-off command), 
 | `make sim` | builds everything, then runs the main bench at the typical corner and prints its figures |
 | `make test` | runs the Python tests, our own LU.b and wide-metal checks on the GDS, then `signoff run` on signoff/krel.toml and signoff/krel_biquad.toml |
 | `make -j6 crossings` | runs each block's shortest bench and `calibrate` at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make -j6 ends` | runs `calibrate` at 1.08 and 1.32 V, 0 and 105 C, for tt, ss and ff, outside CI (doc/crossings.md) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow alone, as the bench `flow` does |
 | `make -j4 records` | runs the long records on the model outside CI: the 64-code edge sweep, THD against amplitude and frequency, and two-tone IM3 (doc/model_records.md) |
 | `make plots RUNS=... RUN=...` | redraws the datasheet's plots from the run folders of one sign-off |
 | `make layout-plot` | redraws doc/plots/biquad_mid_layout.png |
 | `make mismatch` | runs the shares bench over 30 fixed-seed samples at tt outside CI and writes each block's share of the edge's spread to build/mismatch_chop1.md (`MISMATCH_CHOP=0` runs the replica without its chop cycle) |
 | `make wiring-record` | extracts the middle biquad with wire resistance, prints each lead's wiring, and runs `calibrate` at tt and ss_hot with and without resistance, outside CI (doc/wiring_record.md) |
-| `signoff sim crossings/krel_trims.toml trims --samples 0` | sweeps the loss trim at the locked code at thirteen crossings, outside CI (doc/crossings.md) |
+| `signoff sim crossings/krel_trims.toml trims --samples 0` | sweeps the loss trim at the locked code at each point of that configuration, outside CI (doc/crossings.md) |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the pinned Python packages, builds from source, prints signoff/pending, runs `make test` and fails on SIGNOFF FAIL.
 

@@ -41,7 +41,7 @@ A replica integrator of four unit OTAs on 12 pF per side integrates a divided re
 | rst_n | in | asserted low; a calibration starts when it is released |
 | cal_req | in | a rising edge requests a new calibration; high and low for at least two clock periods |
 | code[5:0], locked | out | DAC code and its valid flag |
-| out_of_range | out | high with `locked` when the search ended at code 63 still too slow or at code 0 still too fast, so the edge lies outside its row |
+| out_of_range | out | high with `locked` when the search ended at code 63 still too slow or at code 0 still too fast. The replica has run out of code range, and the filter's edge can still lie inside its row. |
 
 ## Operation
 
@@ -57,17 +57,18 @@ In the wake cycles the comparator reads the supply. It compares the low tap of a
 | 5 | inputs shorted, and outputs crossed about 2 ns later for the rest of the period, so that the OTAs' offset integrates with the opposite sign |
 | 6 | comparator strobed, decision read at the next edge |
 
-At the last decision the logic sets the loss trim from the locked code and the supply band through a table of 24 entries (one for each eighth of the code range in each of the three bands), so the trim adds no cycles. The entries come from trim sweeps at thirteen crossings of the supply, temperature, process and passive ranges (doc/crossings.md). A final settle of three cycles precedes `locked`. Lock takes 56 cycles from the release of `rst_n`, against 64 allowed. When the search ends at code 0, one more integration and chop at code 0 decides `out_of_range`, and lock takes 63 cycles.
+At the last decision the logic sets the loss trim from the locked code and the supply band through a table of 24 entries (one for each eighth of the code range in each of the three bands), so the trim adds no cycles. The entries come from trim sweeps over the supply, temperature, process and passive ranges (doc/crossings.md). A final settle of three cycles precedes `locked`. Lock takes 56 cycles from the release of `rst_n`, against 64 allowed. When the search ends at code 0, one more integration and chop at code 0 decides `out_of_range`, and lock takes 63 cycles.
 
 While a calibration runs, the filter follows the trial code and `locked` is low. After lock the replica's tails and the comparator are switched off, the replica's capacitors wait on the references, and the logic gates its own clock through the kit's `sg13g2_lgcp_1`. The request synchroniser keeps running on the free clock.
 
 ## Start-up and request timing
 
-- The bias block starts on its own from an all-zero state and settles within 1.2 us of a 100 ns supply ramp. Release `rst_n` at least 1.2 us after the supply reaches 1.08 V.
+- The bias block starts on its own from an all-zero state. At the slow corners it is still settling 1.2 us after a 100 ns ramp, which the search tolerates. Release `rst_n` at least 1.2 us after the supply reaches 1.08 V.
 - A rising edge of `cal_req` after lock starts exactly one new calibration. `locked` falls at the wake and rises again 57 cycles after the edge of `cal_req` in the logic bench.
 - A request during a search restarts it from the MSB. A request held high past a whole calibration starts one calibration only.
 - `cal_req` held high through the release of `rst_n` is not a request. `rst_n` clears every pending request.
 - The references must settle the replica's 12 pF per side within the precharge cycles, so their source impedance is at most 100 ohm per pin.
+- The edge and ripple rows hold at the supply and temperature of the last lock. The code follows the OTAs' Gm over temperature, and the loss trim follows the supply and the temperature, so a locked die that warms or moves in supply leaves its rows. Request a new calibration after either has moved.
 
 ## Results
 
@@ -127,7 +128,7 @@ Notes:
 - THD is read from four whole periods of the 2 MHz tone after 1 us of settling, harmonics 2 to 9.
 - The stretch rows: the edge lies within 2 percent at every corner but ss_hot, and 50 dB of attenuation is reached at ss_cold only.
 - The stack margin at ff_hot, the code margin at ss_hot and ff_cold, the node capacitance at ss_hot and the edge at ff_hot and 1.08 V miss their rows. They are listed in signoff/pending with the attempts made.
-- The crossings of the supply, temperature and passive ranges are in doc/crossings.md (`make -j4 crossings`, outside CI), the edge's spread over mismatch by block in doc/mismatch_record.md (`make mismatch`) and the drawn cell's wire resistance in doc/wiring_record.md (`make wiring-record`, on an earlier circuit).
+- The crossings of the supply, temperature and passive ranges are in doc/crossings.md (`make -j4 crossings` and `make -j6 ends`, outside CI), the edge's spread over mismatch by block in doc/mismatch_record.md (`make mismatch`) and the drawn cell's wire resistance in doc/wiring_record.md (`make wiring-record`, on an earlier circuit).
 - The long records on the model, the 64-code edge sweep, THD and two-tone IM3, are in doc/model_records.md. They predate the chop and the supply reading.
 
 Rows that are not met are listed in signoff/pending with their best figures.

@@ -98,8 +98,8 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 ### Bias block start-up time
 
 - Seen: with the supply ramping from zero and rst_n released at 410 ns, the search decided its first bits on a rising tail current.
-- Cause: the bias block's start-up releases at 0.35 to 1.8 uA and the core then charges its 80 um / 4 um mirror gates. It settles 0.6 to 1.2 us after a fast ramp.
-- Fix: the benches release rst_n at 1.21 us, and the datasheet asks for rst_n to be released at least that long after the supply is up.
+- Cause: the bias block's start-up releases at 0.35 to 1.8 uA and the core then charges its 80 um / 4 um mirror gates. At the slow corners it is still settling 1.2 us after a fast ramp.
+- Fix: the benches release rst_n at 1.21 us, and the datasheet asks for rst_n to be released at least that long after the supply is up. The search tolerates the rest of the settling at the slow corners, where it locks in 56 cycles like the others.
 
 ### Charge sharing at the start of the integration
 
@@ -261,12 +261,20 @@ We keep here each design failure that we met, with its cause and its fix. Figure
 
 ## Open
 
+### Edge at tt, 1.08 V and 105 C
+
+- Seen: tt at 1.08 V and 105 C locked at code 27 with the table's trim of 7. The gain fell 1 dB below its passband maximum at 18.76 MHz against 19.2 MHz (`signoff sim signoff/krel.toml calibrate --corner tt --at vdd=1.08 --at temp=105`). The edge then read as the -3 dB point over 1.0247 gave 19.25 MHz, since that reading holds only for the prototype's shape and reads a drooping passband high.
+- Cause: the table's entry for codes 24 to 31 below 1.14 V had been interpolated, because no trim sweep locked in that eighth. The loss at 1.08 V rises steeply with temperature, and tt had been calibrated at 27 C only.
+- Fix: the edge is read where the gain last lies within 1 dB of its passband maximum below 40 MHz. The project rows `edge_typical_hot_low` and `ripple_typical_hot_low` hold tt at 1.08 V and 105 C. Trim sweeps at seven points of tt (doc/crossings.md) set the entry to 11, which gives 19.22 MHz and 1.15 dB there (`make -j6 ends`).
+- Attempt 1 (kept): the entry at 11. Trims 11 to 19 meet both rows at 1.08 V and 105 C, 3 to 12 at 1.08 V and 55 C (code 24) and 1 to 10 at 1.13 V and 75 C (code 25). No single entry serves all three, and at 1.13 V and 75 C the trim of 11 ripples 1.51 dB (signoff/pending, `loss_table_low_band`).
+- Next: a supply band that ends nearer 1.08 V, or a loss reading that follows temperature.
+
 ### Edge at ff, 1.08 V and 105 C
 
-- Seen: the crossing fast_hot_low (ff, 1.08 V, 105 C, bcs) locks at code 6 with the table's trim of 3 and an edge of 19.10 MHz against 19.2 MHz, ripple 1.45 dB (`make -j4 crossings` on commit 46a107e). Before the replica's chop and the cascode's new shift it locked at code 5 with 19.24 MHz and 1.36 dB (calibrate at ff_hot and 1.08 V on commit e48477b).
-- Cause: the nodes carry 2.5 percent more capacitance than the replica's unit there (bench `nodes` at the crossing), and the loss left by a trim of 3 droops the response by about 2 percent more. A trim of 6 to 8 would lift the edge, but ff at 0 C and 1.08 V locks in the same eighth of the code range and needs a trim of 3 or less. The table sees the code and the supply, not the temperature.
-- Attempt 1: the table's supply axis, with entries from the trim sweeps (doc/crossings.md). 19.24 MHz before the chop.
-- Attempt 2: the replica's ratio from 0.1845 to 0.1827, which raises every corner's edge by 1 percent. The crossing then locked at code 8 with a trim of 8 and 19.77 MHz, but ss_hot ran out of range at code 63 (edge 19.73 MHz, `out_of_range` high), and ff_cold still locked at code 3. We went back to 0.1845.
+- Seen: the crossing ff_108_hot (ff, 1.08 V, 105 C, bcs) locks at code 6 with the table's trim of 3. Its gain lies 1 dB below the passband maximum at 18.94 MHz against 19.2 MHz, with 1.13 dB of ripple (`make -j6 ends`). The earlier -3 dB reading gave 19.10 MHz at the same point (`make -j4 crossings` on commit 46a107e).
+- Cause: the nodes carry 2.5 percent more capacitance than the replica's unit there (bench `nodes` at the crossing), and the loss left by a trim of 3 droops the response. Trims 7 to 10 meet both rows, but ff at 0 C and 1.08 V locks in the same eighth of the code range and meets them with 0 to 3 only. The table sees the code and the supply, not the temperature.
+- Attempt 1: the table's supply axis, with entries from the trim sweeps (doc/crossings.md). 19.24 MHz by the -3 dB reading, before the chop.
+- Attempt 2: the replica's ratio from 0.1845 to 0.1827, which raises every corner's edge by 1 percent. The crossing then locked at code 8 with a trim of 8 and 19.77 MHz (-3 dB reading), but ss_hot ran out of range at code 63 (edge 19.73 MHz, `out_of_range` high), and ff_cold still locked at code 3. We went back to 0.1845.
 - Next: a table entry that follows temperature as well, or a wider tuning range (below), which would let the ratio move.
 
 ### Tuning range (three attempts)

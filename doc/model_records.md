@@ -24,7 +24,7 @@ The corners are tt, ss_cold, ff_hot, ss_hot and ff_cold. The model bench met its
 
 - The model's input is driven from two sources at 0.8 V common mode, each through 50 ohm. The model's input draws no current, so the resistors drop no signal.
 - The output is the differential voltage outp - outn, which is V3.
-- The code sweep runs one AC deck a code, at 1000 points a decade from 10 kHz to 1 GHz. The edge is the -3 dB point over 1.0247, the ripple is taken from 100 kHz to the edge and the stopband from 40 to 200 MHz, as in krel/measure.py.
+- The code sweep runs one AC deck a code, at 1000 points a decade from 10 kHz to 1 GHz. These records read the edge as the -3 dB point over 1.0247, the measure of their time, which reads a drooping passband high. The ripple is taken from 100 kHz to that edge and the stopband from 40 to 200 MHz.
 - The code sweep moves only the unit Gm, along the card's law gm_zero (1 + code/code_offset)^alpha. The node losses and capacitances and the couplings' scales stay those measured at the lock code with its loss trim. Away from the lock code the edge is therefore the model's, not a transistor measurement.
 - THD runs a transient at the lock code with its step held to one 2000th of the period. It settles for 4 us and then runs 20 whole periods. THD takes harmonics 2 to 5 over those periods. Each run also checks that the fundamental over the two halves of the window agrees to 1e-3.
 - The two-tone run puts 9 and 10 MHz in series on each side, 50 mVpp differential each, with a 0.1 ns step, 4 us of settling and 10 whole periods of the 1 MHz spacing. IM3 is the higher of the products at 8 and 11 MHz against the weaker output tone.
