@@ -196,9 +196,9 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
    * - B1
      - The loss trim keyed to the code misses the ripple at nominal supply. At ss and 105 C the table gave 26 at 1.08, 1.20 and 1.32 V, so the ripple was 2.48 dB at 1.20 V and 2.69 dB at 1.32 V, and at ff, 1.08 V, 105 C the trim of 1 left 1.56 dB and an edge of 18.83 MHz.
      - high
-     - The comparator reads two taps of a resistor divider of vdd in the wake cycles, and the table has one entry per eighth of the code range in each of three supply bands, set from trim sweeps at thirteen crossings (doc/crossings.md). It costs no search cycles.
+     - The comparator reads two taps of a resistor divider of vdd in the wake cycles, and the table has one entry per eighth of the code range in each of three supply bands, set from trim sweeps over the ranges (doc/crossings.md). It costs no search cycles.
      - project rows ``edge_slow_hot_supply`` and ``ripple_slow_hot_supply`` (ss_hot at 1.20 and 1.32 V), ``edge_fast_hot_low`` and ``ripple_fast_hot_low`` (ff_hot at 1.08 V), ``calibrate`` at the crossings
-     - ripple met at the five crossings and at ss_hot at 1.20 and 1.32 V; edge at ff_hot and 1.08 V 19.15 MHz in the CI run of 9f14d74, listed in signoff/pending
+     - ripple met at the five crossings and at ss_hot at 1.20 and 1.32 V; edge at ff_hot and 1.08 V 18.94 MHz in the CI run of 47403ad, listed in signoff/pending
    * - B2
      - The edge spread 2.33 % (sigma over mean) over the 10 mismatch samples at tt, against a budget of 1.5 %. At the replica's 59.7 mV input, 1 mV of its OTAs' offset moves the edge 1.7 %.
      - high
@@ -210,7 +210,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - The bias unit at the pair's length and near its density, the DAC's copy at 7/8 of the unit, and an ``out_of_range`` output decided by one more integration at code 0. ff_cold still locks 3 codes from the end after three attempts.
      - project row ``code_margin`` at every corner and the crossing rows, logic bench cases at each end
-     - open, ss_hot and ff_cold 2 codes from the ends in the CI run of 9f14d74, listed in signoff/pending
+     - open, ss_hot and ff_cold 2 codes from the ends in the CI run of 47403ad, listed in signoff/pending
    * - B4
      - At ff_hot the cascode sat 17 to 84 mV below saturation while ``headroom_mv`` printed +222 mV.
      - medium
@@ -276,7 +276,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - ``main`` keeps trtol at 7 against d_cosim's default of 1 and caps the step at 2 ns. Its CPU time at tt fell from 977 s to 646 s. The sampler's edges still take 64 % of its steps.
      - CI's wall time on a clean clone
-     - open, CI ran 42 minutes on a clean clone of 9f14d74 and ``main`` 13 to 15 minutes per corner under its load (signoff/pending, ``ci_time``)
+     - open, CI ran 46 minutes on a clean clone of 47403ad and ``main`` 15 to 16.5 minutes per corner under its load (signoff/pending, ``ci_time``)
    * - A1
      - Switching the replica's capacitors keeps the edge at 20 MHz.
      - high
@@ -306,7 +306,7 @@ The plan was reviewed twice before and during the first circuit. Findings R1 to 
      - medium
      - As B14. The time per bench is in the README.
      - CI's wall time on a clean clone
-     - open, CI ran 42 minutes on a clean clone of 9f14d74 and ``main`` 13 to 15 minutes per corner under its load (signoff/pending, ``ci_time``)
+     - open, CI ran 46 minutes on a clean clone of 47403ad and ``main`` 15 to 16.5 minutes per corner under its load (signoff/pending, ``ci_time``)
    * - T1
      - tt at 1.08 V and 105 C drooped 1 dB by 18.76 MHz with the interpolated trim of 7.
      - low

@@ -52,7 +52,7 @@ def trajectory_plot(runs, target, note):
     """Trial code against clock cycles from the release of rst_n, at the five corners."""
     figure, axes = plt.subplots(figsize=(9, 3.4))
     for corner in CORNERS:
-        time, columns = spicedata.read_wrdata(runs / "calibrate" / corner / "lock.txt", 14)
+        time, columns = spicedata.read_wrdata(runs / "calibrate" / corner / "lock.txt", 15)
         reset_n, bits = columns[1], columns[3:9]
         vdd = float(np.max(reset_n))
         release = time[np.argmax(reset_n > vdd / 2)]

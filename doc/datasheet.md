@@ -68,22 +68,22 @@ While a calibration runs, the filter follows the trial code and `locked` is low.
 - A request during a search restarts it from the MSB. A request held high past a whole calibration starts one calibration only.
 - `cal_req` held high through the release of `rst_n` is not a request. `rst_n` clears every pending request.
 - The references must settle the replica's 12 pF per side within the precharge cycles, so their source impedance is at most 100 ohm per pin.
-- The edge and ripple rows hold at the supply and temperature of the last lock. The code follows the OTAs' Gm over temperature, and the loss trim follows the supply and the temperature, so a locked die that warms or moves in supply leaves its rows. Request a new calibration after either has moved.
+- The edge and ripple rows hold at the supply and temperature of the last lock. The code and the loss trim are set for the OTAs' Gm and loss at that moment (tt at 1.08 V locks at code 24 at 55 C and at code 27 at 105 C, doc/crossings.md), so a die that warms or moves in supply after the lock leaves its rows. Request a new calibration after either has moved.
 
 ## Results
 
 Each figure below names the run that made it and what it simulates. "Extracted" means transistors with the middle biquad extracted from its layout (C only) and every other block as a schematic with estimated wire loads. "Schematic" means transistors with estimated wire loads. "Model" means the Verilog-A model with parameters characterised on the schematic at that corner.
 
-All figures come from one run of .ci/run on a clean clone of commit 9f14d74 with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 42 minutes, against the 30 minutes that CI aims at. Every row that it did not meet is on the pending list. The last column names the bench and what it simulates.
+All figures come from one run of .ci/run on a clean clone of commit 47403ad with an empty HOME, which ended SIGNOFF OPEN for krel and SIGNOFF PASS for krel_biquad in 46 minutes, against the 30 minutes that CI aims at. Every row that it did not meet is on the pending list. The last column names the bench and what it simulates.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
 | Locked code | printed | 22 | 52 | 6 | 61 | 2 | calibrate, extracted |
 | Code margin (codes) | at least 4 (project) | 22 | 11 | 6 | 2 | 2 | calibrate, extracted |
 | Loss trim from the table | printed | 4 | 17 | 1 | 28 | 1 | calibrate, extracted |
-| Passband edge (MHz) | 19.2 to 20.8 | 20.12 | 20.36 | 19.81 | 19.59 | 20.04 | calibrate, extracted |
-| Edge at code 32, uncalibrated (MHz) | printed | 21.89 | 17.55 | 25.40 | 16.44 | 27.89 | calibrate, extracted |
-| Edge step at the locked code (%) | printed | 0.92 | 0.57 | 1.29 | 0.37 | 1.63 | calibrate, extracted |
+| Passband edge (MHz) | 19.2 to 20.8 | 20.10 | 20.32 | 19.77 | 19.54 | 19.98 | calibrate, extracted |
+| Edge at code 32, uncalibrated, reset trim (MHz) | printed | 21.84 | 17.20 | 25.33 | 12.88 | 27.74 | calibrate, extracted |
+| Edge step at the locked code (%) | printed | 0.92 | 0.60 | 1.27 | 0.28 | 1.62 | calibrate, extracted |
 | Passband ripple (dB) | at most 1.5 | 1.14 | 1.37 | 1.10 | 1.17 | 1.40 | calibrate, extracted |
 | Attenuation 40 to 200 MHz (dB) | at least 40 | 49.6 | 51.0 | 47.7 | 49.1 | 48.6 | calibrate, extracted |
 | Lock (cycles) | at most 64 | 56 | 56 | 56 | 56 | 56 | calibrate, extracted |
@@ -92,7 +92,7 @@ All figures come from one run of .ci/run on a clean clone of commit 9f14d74 with
 | Alias rejection, 60 against 5 MHz (dB) | at least 40 | 49.6 | 50.9 | 47.7 | 49.4 | 48.6 | main, extracted |
 | Code change after a request | at most 1 | 0 | 0 | 1 | 0 | 0 | main, extracted |
 | Supply power after lock (mW) | at most 2.5 at tt | 1.54 |  |  |  |  | main, extracted |
-| Model edge against the transistors (%) | within 2 | -0.53 | -0.56 | -0.26 | -1.24 | -0.26 | model, model against extracted |
+| Model edge against the transistors (%) | within 2 | -0.46 | -0.62 | -0.27 | -1.32 | -0.29 | model, model against extracted |
 | Largest Gm step between codes (%) | at most 2 | 1.80 | 1.90 | 1.63 | 1.74 | 1.77 | ota, schematic |
 | Common-mode phase margin (deg) | at least 45 | 80.9 | 82.5 | 80.3 | 84.8 | 78.6 | ota, schematic |
 | Stack margin at the target code with the swing (mV) | at least 0 (project) | 40.2 | 64.1 | -13.8 | 8.6 | 21.1 | ota, schematic |
@@ -106,28 +106,31 @@ Rows that no process corner bears on, and the project's rows at other supplies:
 
 | Row | Limit | Result | Bench, kind |
 |---|---|---|---|
-| Edge over 10 mismatch samples at tt (MHz) | 18.8 to 21.2 | 19.70 to 20.41, lock codes 18 to 26, trims 4, 5 | calibrate, extracted |
+| Edge over 10 mismatch samples at tt (MHz) | 18.8 to 21.2 | 19.68 to 20.38, lock codes 18 to 26, trims 4, 5 | calibrate, extracted |
 | Edge spread over the same samples, sigma over mean (%) | at most 1.5 (project) | 0.93 | calibrate, extracted |
-| Edge at ss_hot, 1.20 V (MHz) (project) | 19.2 to 20.8 | 20.18, code 58, trim 14 | calibrate, extracted |
+| Edge at ss_hot, 1.20 V (MHz) (project) | 19.2 to 20.8 | 20.17, code 58, trim 14 | calibrate, extracted |
 | Ripple at ss_hot, 1.20 V (dB) (project) | at most 1.5 | 1.21, code 58, trim 14 | calibrate, extracted |
-| Edge at ss_hot, 1.32 V (MHz) (project) | 19.2 to 20.8 | 20.26, code 56, trim 12 | calibrate, extracted |
+| Edge at ss_hot, 1.32 V (MHz) (project) | 19.2 to 20.8 | 20.22, code 56, trim 12 | calibrate, extracted |
 | Ripple at ss_hot, 1.32 V (dB) (project) | at most 1.5 | 1.38, code 56, trim 12 | calibrate, extracted |
-| Edge at ff_hot, 1.08 V (MHz) (project) | 19.2 to 20.8 | 19.15, code 6, trim 3 | calibrate, extracted |
-| Ripple at ff_hot, 1.08 V (dB) (project) | at most 1.5 | 1.42, code 6, trim 3 | calibrate, extracted |
+| Edge at ff_hot, 1.08 V (MHz) (project) | 19.2 to 20.8 | 18.94, code 6, trim 3 | calibrate, extracted |
+| Ripple at ff_hot, 1.08 V (dB) (project) | at most 1.5 | 1.13, code 6, trim 3 | calibrate, extracted |
+| Edge at tt, 1.08 V, 105 C (MHz) (project) | 19.2 to 20.8 | 19.22, code 27, trim 11 | calibrate, extracted |
+| Ripple at tt, 1.08 V, 105 C (dB) (project) | at most 1.5 | 1.15, code 27, trim 11 | calibrate, extracted |
 | Comparator offset sigma over 30 samples at tt (mV) | at most 1.5 (project) | 0.97 | comparator, schematic |
 | Supply bands read wrong at 1.08, 1.20 and 1.32 V, each corner | 0 (project) | 0 | supply, schematic |
 | Logic bench failures | 0 | 0 in Icarus and in Verilator | logic, RTL |
 | Unknown outputs after reset | 0 | 0 over 5 reset scenarios | logic, RTL in Icarus |
 | Routing violations of the calibration logic | 0 | 0 | flow, routed |
-| Worst slack at the slow corner (ns) | at least 0 | 0.332 | flow, routed |
-| Worst slack at the fast corner (ns) | at least 0 | 0.110 | flow, routed |
+| Worst slack at the slow corner (ns) | at least 0 | 0.324 | flow, routed |
+| Worst slack at the fast corner (ns) | at least 0 | 0.107 | flow, routed |
 
 Notes:
 
+- The passband edge is the highest frequency below 40 MHz at which the gain still lies within 1 dB of its passband maximum, where scipy.signal.ellip places the edge of a 1 dB ripple filter. A drooping passband therefore reads a low edge. The ripple is the gain's spread from 100 kHz to that edge.
 - The noise is estimated from .noise with the code held, since ngspice has no periodic noise analysis. The specification sets noise and power at tt only.
 - THD is read from four whole periods of the 2 MHz tone after 1 us of settling, harmonics 2 to 9.
 - The stretch rows: the edge lies within 2 percent at every corner but ss_hot, and 50 dB of attenuation is reached at ss_cold only.
-- The stack margin at ff_hot, the code margin at ss_hot and ff_cold, the node capacitance at ss_hot and the edge at ff_hot and 1.08 V miss their rows. They are listed in signoff/pending with the attempts made.
+- The stack margin at ff_hot, the code margin at ss_hot and ff_cold, the node capacitance at ss_hot and the edge at ff_hot and 1.08 V miss their rows. They are listed in signoff/pending with the attempts made, as is the ripple of 1.51 dB that the loss table leaves at tt, 1.13 V and 75 C in a trim sweep outside CI.
 - The crossings of the supply, temperature and passive ranges are in doc/crossings.md (`make -j4 crossings` and `make -j6 ends`, outside CI), the edge's spread over mismatch by block in doc/mismatch_record.md (`make mismatch`) and the drawn cell's wire resistance in doc/wiring_record.md (`make wiring-record`, on an earlier circuit).
 - The long records on the model, the 64-code edge sweep, THD and two-tone IM3, are in doc/model_records.md. They predate the chop and the supply reading.
 
@@ -147,7 +150,7 @@ Rows that are not met are listed in signoff/pending with their best figures.
 
 ![Middle biquad, drawn](plots/biquad_mid_layout.png)
 
-- The response, passband detail and calibration trajectory are drawn from the `calibrate` runs of the CI run of 04c4fb7, with `make plots RUNS=build/signoff/krel/spec RUN="CI run of 04c4fb7"` on that clone. They are transistor figures with the middle biquad extracted.
+- The response, passband detail and calibration trajectory are drawn from the `calibrate` runs of the CI run of 47403ad, with `make plots RUNS=build/signoff/krel/spec RUN="CI run of 47403ad"` on that clone. They are transistor figures with the middle biquad extracted. Each corner's edge in the legend is read 1 dB below its passband maximum.
 - The request and tone record is the `main` bench at tt of the same run.
 - The code sweep and THD curves come from the Verilog-A model, from `make -j4 records` on a clean clone of 0c389b1 (doc/model_records.md). They are model figures and not transistor figures.
 - The drawn cell is the middle biquad's layout from `make`, drawn by KLayout.
