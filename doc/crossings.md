@@ -79,7 +79,7 @@ We ran `calibrate` once at 1.08 and 1.32 V and at 0 and 105 C for each of tt, ss
 
 The loss table of the calibration logic has one entry per eighth of the code range in each of three supply bands, which the comparator reads against two taps of a resistor divider of vdd during the wake cycles (below 1.14 V, 1.14 to 1.26 V, above 1.26 V). We set its entries from trim sweeps with `signoff sim crossings/krel_trims.toml trims --samples 0`, outside CI. Each run locks the filter, then sets every trim from 0 to 31 at the locked code and prints the ripple and the edge. The middle biquad is extracted (capacitance only) and the other blocks are schematics.
 
-- All nineteen sweeps ran on the tree of commit 47403ad before its entry of 11 was set, with the edge read 1 dB below the passband maximum. The entry does not move a sweep, since the replica sets the code without the trim.
+- All nineteen sweeps ran with the edge read 1 dB below the passband maximum, on the tree of commit 47403ad before its entry of 11 was set. The entry does not move a sweep, since the replica sets the code without the trim. The three first (tt_108_hot, tt_113_hot, tt_108_warm) ran before trims.py took its best trim from those that meet both rows, so their columns here are worked out from the per-trim figures of their logs.
 - A trim meets when the ripple is at most 1.5 dB and the edge lies from 19.2 to 20.8 MHz. The best trim is the flattest of those.
 - The last two columns give the ripple and the edge at the table's entry for that code and band, from the same sweep. The closed-loop runs at the ends of the ranges are above.
 
