@@ -91,6 +91,16 @@ def _band_gain(frequency, gain, start, stop):
     return np.concatenate([edges, gain[inside]])
 
 
+def _crossing(frequency, gain, low, target):
+    """Frequency between points low and low + 1 where the gain passes target,
+    interpolated in log frequency."""
+    high = low + 1
+    fraction = (gain[low] - target) / (gain[low] - gain[high])
+    log_frequency = np.log(frequency[low]) + fraction * (
+        np.log(frequency[high]) - np.log(frequency[low]))
+    return float(np.exp(log_frequency))
+
+
 def minus_3db_frequency(frequency, response):
     """First frequency where the gain falls 3 dB below the gain at the
     lowest frequency, which is taken as DC."""
@@ -102,35 +112,23 @@ def minus_3db_frequency(frequency, response):
     index = below[0]
     if index == 0:
         raise ValueError("gain is below the -3 dB level at the first point")
-    low, high = index - 1, index
-    fraction = (gain[low] - target) / (gain[low] - gain[high])
-    log_frequency = np.log(frequency[low]) + fraction * (
-        np.log(frequency[high]) - np.log(frequency[low]))
-    return float(np.exp(log_frequency))
+    return _crossing(frequency, gain, index - 1, target)
 
 
-def passband_edge(frequency, response, ripple=EDGE_RIPPLE_DB, stop=EDGE_SEARCH_STOP):
-    """Highest frequency below stop at which the gain still lies within ripple
-    dB of its maximum below stop. A drooping passband gives a low edge."""
+def passband_edge(frequency, response):
+    """Highest frequency below the stopband's start at which the gain still
+    lies within 1 dB of its maximum there. A drooping passband gives a low edge."""
     frequency, gain = _response_db(frequency, response)
-    ripple, stop = _number(ripple, "edge ripple"), _number(stop, "edge search stop")
-    if not ripple > 0:
-        raise ValueError("edge ripple must be positive")
-    _check_band(frequency, frequency[0], stop, "edge search")
-    below = frequency < stop
-    band = np.concatenate([gain[below], [_gain_at(frequency, gain, stop)]])
-    band_frequency = np.concatenate([frequency[below], [stop]])
-    target = band.max() - ripple
-    within = np.nonzero(band >= target)[0]
-    index = within[-1]
+    _check_band(frequency, frequency[0], EDGE_SEARCH_STOP, "edge search")
+    below = frequency < EDGE_SEARCH_STOP
+    band_frequency = np.append(frequency[below], EDGE_SEARCH_STOP)
+    band = np.append(gain[below], _gain_at(frequency, gain, EDGE_SEARCH_STOP))
+    target = band.max() - EDGE_RIPPLE_DB
+    index = np.nonzero(band >= target)[0][-1]
     if index == band.size - 1:
-        raise ValueError(f"gain never falls {ripple:g} dB below its maximum "
-                         f"below {stop:g}")
-    low, high = index, index + 1
-    fraction = (band[low] - target) / (band[low] - band[high])
-    log_frequency = np.log(band_frequency[low]) + fraction * (
-        np.log(band_frequency[high]) - np.log(band_frequency[low]))
-    return float(np.exp(log_frequency))
+        raise ValueError(f"gain never falls {EDGE_RIPPLE_DB:g} dB below its maximum "
+                         f"below {EDGE_SEARCH_STOP:g}")
+    return _crossing(band_frequency, band, index, target)
 
 
 def dc_gain_db(frequency, response):
